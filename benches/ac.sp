@@ -1,0 +1,34 @@
+* Kuscap bench ac: small-signal response of the whole chain
+* Prints corner_hz (-3 dB relative to the input), loss_10hz_db and atten_2k_db
+* (both as positive losses in dB relative to the input).
+.include benches/chain.spice
+vdd vdd 0 {vdd}
+vsrc src 0 dc {vdd/2} ac 1
+.control
+set num_threads=1
+ac dec 50 0.5 1e5
+let m_fc = -1
+let m_l10 = 1000
+let m_a2k = -1000
+meas ac m_fc when vdb(out)=-3.0103 fall=1
+meas ac m_l10 find vdb(out) at=10
+meas ac m_a2k find vdb(out) at=2000
+if m_fc < 0
+  echo "ERROR: ac: no -3 dB crossing found"
+  quit 1
+end
+if m_l10 > 999
+  echo "ERROR: ac: no value at 10 Hz"
+  quit 1
+end
+if m_a2k < -999
+  echo "ERROR: ac: no value at 2 kHz"
+  quit 1
+end
+let loss10 = -m_l10
+let att2k = -m_a2k
+echo "corner_hz = $&m_fc"
+echo "loss_10hz_db = $&loss10"
+echo "atten_2k_db = $&att2k"
+.endc
+.end

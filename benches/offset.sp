@@ -1,0 +1,19 @@
+* Kuscap bench offset: output minus input at DC, from a settled transient.
+* Run once per mismatch sample; prints the signed out_mv.
+.include benches/chain.spice
+vdd vdd 0 {vdd}
+vsrc src 0 dc {vdd/2}
+.options abstol=1e-15 reltol=1e-4 method=gear
+.control
+set num_threads=1
+tran 20u 20m
+let m_off = -1000
+meas tran m_off avg par('v(out) - v(src)') from=15m to=20m
+if m_off < -999
+  echo "ERROR: offset: no settled output"
+  quit 1
+end
+let outmv = m_off * 1000
+echo "out_mv = $&outmv"
+.endc
+.end

@@ -1,0 +1,214 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {kuscap_otra: the Operational Trans-resistance Amplifier of Kuscap.
+Two quiet ports P and N, each a charge amplifier (PMOS-input OTA with Cf = 20 pF and a
+pseudo-resistor for DC) that holds its port at REF and carries no quiescent current into it.
+Their outputs VP and VN are differenced into a common-source gain stage (NMOS pair, PMOS CS,
+Miller Cc) that integrates VN - VP onto O below 3 kHz and has a flat gain of 84 above:
+O = (Ip - In) / (s Cf) * gm5 (1/(s Cc) + RZ).
+Bias: 1 uA pulled out of IB by kuscap_bias.} -1000 -1000 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -1000 -760 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -1000 -730 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} -1000 -700 0 0 {name=p3 lab=IB}
+C {devices/iopin.sym} -1000 -670 0 0 {name=p4 lab=P}
+C {devices/iopin.sym} -1000 -640 0 0 {name=p5 lab=N}
+C {devices/iopin.sym} -1000 -610 0 0 {name=p6 lab=O}
+C {devices/iopin.sym} -1000 -580 0 0 {name=p7 lab=REF}
+T {---- bias: local PMOS reference and the NMOS bias for the gain stage ----} -1000 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -900 -400 0 0 {name=MB0 l=4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MB0 5u/4u: diode for the 1 uA from IB; L=4u so the 1:1 copies match
+and keep |Vgs| near 0.8 V, leaving 0.5 V to the port pairs at 3.0 V} -860 -450 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -880 -430 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} -920 -400 0 0 {name=l2 lab=IB}
+C {devices/lab_pin.sym} -880 -370 0 1 {name=l3 lab=IB}
+C {devices/lab_pin.sym} -880 -400 0 1 {name=l4 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 -400 0 0 {name=MB1 l=4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MB1 5u/4u: 1:1 copy of MB0, feeds 1 uA to the NMOS diode MB2} -560 -450 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -580 -430 0 1 {name=l5 lab=VDD}
+C {devices/lab_pin.sym} -620 -400 0 0 {name=l6 lab=IB}
+C {devices/lab_pin.sym} -580 -370 0 1 {name=l7 lab=NB}
+C {devices/lab_pin.sym} -580 -400 0 1 {name=l8 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 -250 0 0 {name=MB2 l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MB2 5u/4u: NMOS diode at 1 uA; L=4u as its copies MTG and M10} -560 -300 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -580 -280 0 1 {name=l9 lab=NB}
+C {devices/lab_pin.sym} -620 -250 0 0 {name=l10 lab=NB}
+C {devices/lab_pin.sym} -580 -220 0 1 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} -580 -250 0 1 {name=l12 lab=VSS}
+T {---- port P: charge amplifier holding P at REF ----} -1000 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -900 0 0 0 {name=MTP l=4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MTP 5u/4u: 1 uA tail (1:1 of MB0); 1 uA gives gm = 15 uS a side,
+so the port closes near gm/Cs = 120 kHz, 4x over the OTRA loop crossover} -860 -50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -880 -30 0 1 {name=l13 lab=VDD}
+C {devices/lab_pin.sym} -920 0 0 0 {name=l14 lab=IB}
+C {devices/lab_pin.sym} -880 30 0 1 {name=l15 lab=CSP}
+C {devices/lab_pin.sym} -880 0 0 1 {name=l16 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} -900 150 0 0 {name=M1P l=8u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {M1P 80u/8u: REF side of the pair; 640 um2 of gate for flicker
+(0.13 uV/rtHz at 100 Hz for 160 um2 measured here, so about 0.07 at 640 um2);
+W/L = 10 keeps it in weak inversion at 0.5 uA for the most gm; well tied to CSP} -860 100 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -880 120 0 1 {name=l17 lab=CSP}
+C {devices/lab_pin.sym} -920 150 0 0 {name=l18 lab=REF}
+C {devices/lab_pin.sym} -880 180 0 1 {name=l19 lab=D1P}
+C {devices/lab_pin.sym} -880 150 0 1 {name=l20 lab=CSP}
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 150 0 0 {name=M2P l=8u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {M2P 80u/8u: P side of the pair, matched to M1P; its gate is the only
+device terminal on P, so no bias current reaches the port} -560 100 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -580 120 0 1 {name=l21 lab=CSP}
+C {devices/lab_pin.sym} -620 150 0 0 {name=l22 lab=P}
+C {devices/lab_pin.sym} -580 180 0 1 {name=l23 lab=VP}
+C {devices/lab_pin.sym} -580 150 0 1 {name=l24 lab=CSP}
+C {sg13g2_pr/sg13_hv_nmos.sym} -900 300 0 0 {name=M3P l=20u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M3P 4u/20u: mirror diode; long and narrow so its gm is a quarter of
+the pair's and its noise adds little; Vgs about 0.9 V leaves room to VP} -860 250 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -880 270 0 1 {name=l25 lab=D1P}
+C {devices/lab_pin.sym} -920 300 0 0 {name=l26 lab=D1P}
+C {devices/lab_pin.sym} -880 330 0 1 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} -880 300 0 1 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 300 0 0 {name=M4P l=20u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M4P 4u/20u: mirror output, matched to M3P} -560 250 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -580 270 0 1 {name=l29 lab=VP}
+C {devices/lab_pin.sym} -620 300 0 0 {name=l30 lab=D1P}
+C {devices/lab_pin.sym} -580 330 0 1 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} -580 300 0 1 {name=l32 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -300 150 0 0 {name=CFP model=cap_cmim w=57.7e-6 l=57.7e-6 m=4 spiceprefix=X}
+T {CFP 4 x 5 pF = 20 pF: equal to Cs, so VP swings only +-(v - VREF) about REF
+(0.48 V peak at 0.5 Vpp in) and the pseudo-resistor sees at most 0.25 V;
+top plate on P, bottom plate (substrate parasitic) on the driven VP} -260 100 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -300 120 0 1 {name=l33 lab=P}
+C {devices/lab_pin.sym} -300 180 0 1 {name=l34 lab=VP}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 300 0 0 {name=MRAP l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MRAP, MRBP 1u/2u: anti-parallel diode-connected pseudo-resistor, the DC path of CFP;
+W/L = 0.5 keeps it near 1 TOhm at 0 V (noise under 0.2 fA/rtHz) and under 2 pA at 0.25 V,
+0.1 % of the 1.5 nA that CFP carries; no floating inner node, so the operating point solves} -260 250 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -280 270 0 1 {name=l35 lab=P}
+C {devices/lab_pin.sym} -320 300 0 0 {name=l36 lab=VP}
+C {devices/lab_pin.sym} -280 330 0 1 {name=l37 lab=VP}
+C {devices/lab_pin.sym} -280 300 0 1 {name=l38 lab=P}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 300 0 0 {name=MRBP l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -80 270 0 1 {name=l39 lab=VP}
+C {devices/lab_pin.sym} -120 300 0 0 {name=l40 lab=P}
+C {devices/lab_pin.sym} -80 330 0 1 {name=l41 lab=P}
+C {devices/lab_pin.sym} -80 300 0 1 {name=l42 lab=VP}
+C {sg13g2_pr/cap_cpara.sym} -100 150 0 0 {name=CWP model=cparasitic C=20f spiceprefix=X}
+T {CWP 20 fF: estimated wire load of P; equal to CWN so C_P - C_N = 0} -60 130 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -100 120 0 1 {name=l43 lab=P}
+C {devices/lab_pin.sym} -100 180 0 1 {name=l44 lab=VSS}
+T {---- port N: the same charge amplifier holding N at REF ----} -1000 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -900 550 0 0 {name=MTN l=4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MTN 5u/4u: as MTP} -860 500 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -880 520 0 1 {name=l45 lab=VDD}
+C {devices/lab_pin.sym} -920 550 0 0 {name=l46 lab=IB}
+C {devices/lab_pin.sym} -880 580 0 1 {name=l47 lab=CSN}
+C {devices/lab_pin.sym} -880 550 0 1 {name=l48 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} -900 700 0 0 {name=M1N l=8u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {M1N 80u/8u: as M1P} -860 650 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -880 670 0 1 {name=l49 lab=CSN}
+C {devices/lab_pin.sym} -920 700 0 0 {name=l50 lab=REF}
+C {devices/lab_pin.sym} -880 730 0 1 {name=l51 lab=D1N}
+C {devices/lab_pin.sym} -880 700 0 1 {name=l52 lab=CSN}
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 700 0 0 {name=M2N l=8u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {M2N 80u/8u: as M2P, gate on N} -560 650 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -580 670 0 1 {name=l53 lab=CSN}
+C {devices/lab_pin.sym} -620 700 0 0 {name=l54 lab=N}
+C {devices/lab_pin.sym} -580 730 0 1 {name=l55 lab=VN}
+C {devices/lab_pin.sym} -580 700 0 1 {name=l56 lab=CSN}
+C {sg13g2_pr/sg13_hv_nmos.sym} -900 850 0 0 {name=M3N l=20u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M3N 4u/20u: as M3P} -860 800 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -880 820 0 1 {name=l57 lab=D1N}
+C {devices/lab_pin.sym} -920 850 0 0 {name=l58 lab=D1N}
+C {devices/lab_pin.sym} -880 880 0 1 {name=l59 lab=VSS}
+C {devices/lab_pin.sym} -880 850 0 1 {name=l60 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 850 0 0 {name=M4N l=20u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M4N 4u/20u: as M4P} -560 800 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -580 820 0 1 {name=l61 lab=VN}
+C {devices/lab_pin.sym} -620 850 0 0 {name=l62 lab=D1N}
+C {devices/lab_pin.sym} -580 880 0 1 {name=l63 lab=VSS}
+C {devices/lab_pin.sym} -580 850 0 1 {name=l64 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -300 700 0 0 {name=CFN model=cap_cmim w=57.7e-6 l=57.7e-6 m=4 spiceprefix=X}
+T {CFN 20 pF: equal to CFP; the OTRA's current gain is CFN/CFP} -260 650 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -300 670 0 1 {name=l65 lab=N}
+C {devices/lab_pin.sym} -300 730 0 1 {name=l66 lab=VN}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 850 0 0 {name=MRAN l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MRAN, MRBN 1u/2u: as MRAP, MRBP} -260 800 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -280 820 0 1 {name=l67 lab=N}
+C {devices/lab_pin.sym} -320 850 0 0 {name=l68 lab=VN}
+C {devices/lab_pin.sym} -280 880 0 1 {name=l69 lab=VN}
+C {devices/lab_pin.sym} -280 850 0 1 {name=l70 lab=N}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 850 0 0 {name=MRBN l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -80 820 0 1 {name=l71 lab=VN}
+C {devices/lab_pin.sym} -120 850 0 0 {name=l72 lab=N}
+C {devices/lab_pin.sym} -80 880 0 1 {name=l73 lab=N}
+C {devices/lab_pin.sym} -80 850 0 1 {name=l74 lab=VN}
+C {sg13g2_pr/cap_cpara.sym} -100 700 0 0 {name=CWN model=cparasitic C=20f spiceprefix=X}
+T {CWN 20 fF: estimated wire load of N} -60 680 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -100 670 0 1 {name=l75 lab=N}
+C {devices/lab_pin.sym} -100 730 0 1 {name=l76 lab=VSS}
+T {---- gain stage: VN - VP differenced and integrated onto O ----} 200 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {name=MTG l=4u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MTG 3u/4u: 0.6 uA tail (3/5 of MB2): gm5 = 8.4 uS, so gm5 x RZ = 84 is the
+flat transresistance gain that keeps CX resistive, not inductive, above the corner} 340 250 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 320 270 0 1 {name=l77 lab=CSG}
+C {devices/lab_pin.sym} 280 300 0 0 {name=l78 lab=NB}
+C {devices/lab_pin.sym} 320 330 0 1 {name=l79 lab=VSS}
+C {devices/lab_pin.sym} 320 300 0 1 {name=l80 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 150 0 0 {name=M5 l=8u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M5 40u/8u: inverting input (VP); 320 um2 for flicker, since this pair's
+noise reaches P halved (VP = 2 x the P-port noise); NMOS for headroom: VP falls to 1.0 V} 340 100 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 320 120 0 1 {name=l81 lab=D5}
+C {devices/lab_pin.sym} 280 150 0 0 {name=l82 lab=VP}
+C {devices/lab_pin.sym} 320 180 0 1 {name=l83 lab=CSG}
+C {devices/lab_pin.sym} 320 150 0 1 {name=l84 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 150 0 0 {name=M6 l=8u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M6 40u/8u: non-inverting input (VN), matched to M5} 640 100 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 620 120 0 1 {name=l85 lab=X1}
+C {devices/lab_pin.sym} 580 150 0 0 {name=l86 lab=VN}
+C {devices/lab_pin.sym} 620 180 0 1 {name=l87 lab=CSG}
+C {devices/lab_pin.sym} 620 150 0 1 {name=l88 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M7 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {M7 2u/8u: mirror diode at 0.1 uA; long for low gm and noise} 340 -50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l89 lab=VDD}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l90 lab=D5}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l91 lab=D5}
+C {devices/lab_pin.sym} 320 0 0 1 {name=l92 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M8 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {M8 2u/8u: mirror output, matched to M7} 640 -50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l93 lab=VDD}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l94 lab=D5}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l95 lab=X1}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l96 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=M9 l=4u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {M9 16u/4u: common-source gain stage at 1.5 uA; gm about 40 uS keeps
+its pole near 1 MHz with 2 pF on O; sources the 0.6 uA peak into R1} 940 -50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l97 lab=VDD}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l98 lab=X1}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l99 lab=O}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l100 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 300 0 0 {name=M10 l=4u w=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M10 7.5u/4u: 1.5 uA load of M9 (1.5 x MB2): class A over the 0.6 uA
+peak that R1 draws at 2 kHz} 940 250 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 920 270 0 1 {name=l101 lab=O}
+C {devices/lab_pin.sym} 880 300 0 0 {name=l102 lab=NB}
+C {devices/lab_pin.sym} 920 330 0 1 {name=l103 lab=VSS}
+C {devices/lab_pin.sym} 920 300 0 1 {name=l104 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CC model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+T {CC 5 pF: Miller capacitor; gm5/CC = 270 kHz integrator below the RZ zero} 1240 -50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1200 -30 0 1 {name=l105 lab=X1}
+C {devices/lab_pin.sym} 1200 30 0 1 {name=l106 lab=XC}
+C {sg13g2_pr/rhigh.sym} 1200 150 0 0 {name=RZ w=0.5e-6 l=3.088e-3 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {RZ 10 MOhm rhigh (0.5u x 3.088 mm, 1.853 mm per 6 MOhm as simulated): a zero at 3 kHz that
+turns the integrator into integrator plus flat gain gm5 x RZ = 84; with a pure integrator
+the emulated C turned into an inductor above 2 kHz (design note 3)} 1240 100 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1200 120 0 1 {name=l107 lab=XC}
+C {devices/lab_pin.sym} 1200 180 0 1 {name=l108 lab=O}
+C {sg13g2_pr/cap_cpara.sym} 1200 300 0 0 {name=CWO model=cparasitic C=30f spiceprefix=X}
+T {CWO 30 fF: estimated wire load of O} 1240 280 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1200 270 0 1 {name=l109 lab=O}
+C {devices/lab_pin.sym} 1200 330 0 1 {name=l110 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1400 300 0 0 {name=CWX model=cparasitic C=10f spiceprefix=X}
+T {CWX 10 fF: estimated wire load of X1} 1440 280 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1400 270 0 1 {name=l111 lab=X1}
+C {devices/lab_pin.sym} 1400 330 0 1 {name=l112 lab=VSS}
