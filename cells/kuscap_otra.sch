@@ -5,8 +5,9 @@ V {}
 S {}
 E {}
 T {kuscap_otra: the Operational Trans-resistance Amplifier of Kuscap.
-Two quiet ports P and N, each a charge amplifier (PMOS-input OTA with Cf = 20 pF and a
-pseudo-resistor for DC) that holds its port at REF and carries no quiescent current into it.
+Two quiet ports P and N, each a charge amplifier (PMOS-input OTA with Cf = 20 pF) that
+holds its port at REF and carries no quiescent current into it; P's DC path is a
+pseudo-resistor, N's is R2 through the OTRA loop.
 Their outputs VP and VN are differenced into a common-source gain stage (NMOS pair, PMOS CS,
 Miller Cc) that integrates VN - VP onto O below 3 kHz and has a flat gain of 84 above:
 O = (Ip - In) / (s Cf) * gm5 (1/(s Cc) + RZ).
@@ -39,9 +40,10 @@ C {devices/lab_pin.sym} -620 -250 0 0 {name=l10 lab=NB}
 C {devices/lab_pin.sym} -580 -220 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} -580 -250 0 1 {name=l12 lab=VSS}
 T {---- port P: charge amplifier holding P at REF ----} -1000 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -900 0 0 0 {name=MTP l=4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MTP 5u/4u: 1 uA tail (1:1 of MB0); 1 uA gives gm = 15 uS a side,
-so the port closes near gm/Cs = 120 kHz, 4x over the OTRA loop crossover} -860 -50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -900 0 0 0 {name=MTP l=4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MTP 20u/4u: 4 uA tail (4:1 of MB0); 2 uA a side gives gm near 60 uS, so the
+port closes near 0.5 MHz, 20x over the OTRA loop crossover (1 uA put the ports'
+pole inside the loop: design note 8)} -860 -50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -880 -30 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} -920 0 0 0 {name=l14 lab=IB}
 C {devices/lab_pin.sym} -880 30 0 1 {name=l15 lab=CSP}
@@ -61,15 +63,16 @@ C {devices/lab_pin.sym} -580 120 0 1 {name=l21 lab=CSP}
 C {devices/lab_pin.sym} -620 150 0 0 {name=l22 lab=P}
 C {devices/lab_pin.sym} -580 180 0 1 {name=l23 lab=VP}
 C {devices/lab_pin.sym} -580 150 0 1 {name=l24 lab=CSP}
-C {sg13g2_pr/sg13_hv_nmos.sym} -900 300 0 0 {name=M3P l=20u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {M3P 4u/20u: mirror diode; long and narrow so its gm is a quarter of
-the pair's and its noise adds little; Vgs about 0.9 V leaves room to VP} -860 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -900 300 0 0 {name=M3P l=20u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M3P 16u/20u: mirror diode at 2 uA; long so its gm stays under the pair's, and
+320 um2 of gate for its flicker noise (the largest port share, DR2); Vgs about
+0.9 V leaves room to VP} -860 250 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -880 270 0 1 {name=l25 lab=D1P}
 C {devices/lab_pin.sym} -920 300 0 0 {name=l26 lab=D1P}
 C {devices/lab_pin.sym} -880 330 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} -880 300 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -600 300 0 0 {name=M4P l=20u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {M4P 4u/20u: mirror output, matched to M3P} -560 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 300 0 0 {name=M4P l=20u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M4P 16u/20u: mirror output, matched to M3P} -560 250 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -580 270 0 1 {name=l29 lab=VP}
 C {devices/lab_pin.sym} -620 300 0 0 {name=l30 lab=D1P}
 C {devices/lab_pin.sym} -580 330 0 1 {name=l31 lab=VSS}
@@ -80,26 +83,39 @@ T {CFP 4 x 5 pF = 20 pF: equal to Cs, so VP swings only +-(v - VREF) about REF
 top plate on P, bottom plate (substrate parasitic) on the driven VP} -260 100 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -300 120 0 1 {name=l33 lab=P}
 C {devices/lab_pin.sym} -300 180 0 1 {name=l34 lab=VP}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 300 0 0 {name=MRAP l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MRAP, MRBP 1u/2u: anti-parallel diode-connected pseudo-resistor, the DC path of CFP;
-W/L = 0.5 keeps it near 1 TOhm at 0 V (noise under 0.2 fA/rtHz) and under 2 pA at 0.25 V,
-0.1 % of the 1.5 nA that CFP carries; no floating inner node, so the operating point solves} -260 250 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} -280 270 0 1 {name=l35 lab=P}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 300 0 0 {name=MRAP l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MRAP..MRDP 2u/1u: pseudo-resistor, the DC path of CFP: two anti-parallel pairs of
+diode-connected PMOS in series (inner node PM). Near 1 TOhm at 0 V at tt (0.01 Hz with CFP),
+so the ECG band sees a pure charge amplifier; each pair sees half of the up to 0.25 V
+across CFP, which keeps its current near 1 pA at tt (0.1 % of the 1.5 nA in CFP).
+One 1u/2u pair was 10 times less conductive near 0 V at slow_cold and the operating
+point failed there (design note 6)} -260 230 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -280 270 0 1 {name=l35 lab=PM}
 C {devices/lab_pin.sym} -320 300 0 0 {name=l36 lab=VP}
 C {devices/lab_pin.sym} -280 330 0 1 {name=l37 lab=VP}
-C {devices/lab_pin.sym} -280 300 0 1 {name=l38 lab=P}
-C {sg13g2_pr/sg13_hv_pmos.sym} -100 300 0 0 {name=MRBP l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -280 300 0 1 {name=l38 lab=PM}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 300 0 0 {name=MRBP l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 270 0 1 {name=l39 lab=VP}
-C {devices/lab_pin.sym} -120 300 0 0 {name=l40 lab=P}
-C {devices/lab_pin.sym} -80 330 0 1 {name=l41 lab=P}
+C {devices/lab_pin.sym} -120 300 0 0 {name=l40 lab=PM}
+C {devices/lab_pin.sym} -80 330 0 1 {name=l41 lab=PM}
 C {devices/lab_pin.sym} -80 300 0 1 {name=l42 lab=VP}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 400 0 0 {name=MRCP l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -280 370 0 1 {name=l90 lab=P}
+C {devices/lab_pin.sym} -320 400 0 0 {name=l91 lab=PM}
+C {devices/lab_pin.sym} -280 430 0 1 {name=l92 lab=PM}
+C {devices/lab_pin.sym} -280 400 0 1 {name=l93 lab=P}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 400 0 0 {name=MRDP l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -80 370 0 1 {name=l94 lab=PM}
+C {devices/lab_pin.sym} -120 400 0 0 {name=l95 lab=P}
+C {devices/lab_pin.sym} -80 430 0 1 {name=l96 lab=P}
+C {devices/lab_pin.sym} -80 400 0 1 {name=l97 lab=PM}
 C {sg13g2_pr/cap_cpara.sym} -100 150 0 0 {name=CWP model=cparasitic C=20f spiceprefix=X}
 T {CWP 20 fF: estimated wire load of P; equal to CWN so C_P - C_N = 0} -60 130 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -100 120 0 1 {name=l43 lab=P}
 C {devices/lab_pin.sym} -100 180 0 1 {name=l44 lab=VSS}
 T {---- port N: the same charge amplifier holding N at REF ----} -1000 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -900 550 0 0 {name=MTN l=4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MTN 5u/4u: as MTP} -860 500 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -900 550 0 0 {name=MTN l=4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MTN 20u/4u: as MTP} -860 500 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -880 520 0 1 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} -920 550 0 0 {name=l46 lab=IB}
 C {devices/lab_pin.sym} -880 580 0 1 {name=l47 lab=CSN}
@@ -116,14 +132,14 @@ C {devices/lab_pin.sym} -580 670 0 1 {name=l53 lab=CSN}
 C {devices/lab_pin.sym} -620 700 0 0 {name=l54 lab=N}
 C {devices/lab_pin.sym} -580 730 0 1 {name=l55 lab=VN}
 C {devices/lab_pin.sym} -580 700 0 1 {name=l56 lab=CSN}
-C {sg13g2_pr/sg13_hv_nmos.sym} -900 850 0 0 {name=M3N l=20u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {M3N 4u/20u: as M3P} -860 800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -900 850 0 0 {name=M3N l=20u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M3N 16u/20u: as M3P} -860 800 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -880 820 0 1 {name=l57 lab=D1N}
 C {devices/lab_pin.sym} -920 850 0 0 {name=l58 lab=D1N}
 C {devices/lab_pin.sym} -880 880 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} -880 850 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -600 850 0 0 {name=M4N l=20u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {M4N 4u/20u: as M4P} -560 800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 850 0 0 {name=M4N l=20u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M4N 16u/20u: as M4P} -560 800 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -580 820 0 1 {name=l61 lab=VN}
 C {devices/lab_pin.sym} -620 850 0 0 {name=l62 lab=D1N}
 C {devices/lab_pin.sym} -580 880 0 1 {name=l63 lab=VSS}
@@ -132,25 +148,17 @@ C {sg13g2_pr/cap_cmim.sym} -300 700 0 0 {name=CFN model=cap_cmim w=57.7e-6 l=57.
 T {CFN 20 pF: equal to CFP; the OTRA's current gain is CFN/CFP} -260 650 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -300 670 0 1 {name=l65 lab=N}
 C {devices/lab_pin.sym} -300 730 0 1 {name=l66 lab=VN}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 850 0 0 {name=MRAN l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MRAN, MRBN 1u/2u: as MRAP, MRBP} -260 800 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} -280 820 0 1 {name=l67 lab=N}
-C {devices/lab_pin.sym} -320 850 0 0 {name=l68 lab=VN}
-C {devices/lab_pin.sym} -280 880 0 1 {name=l69 lab=VN}
-C {devices/lab_pin.sym} -280 850 0 1 {name=l70 lab=N}
-C {sg13g2_pr/sg13_hv_pmos.sym} -100 850 0 0 {name=MRBN l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -80 820 0 1 {name=l71 lab=VN}
-C {devices/lab_pin.sym} -120 850 0 0 {name=l72 lab=N}
-C {devices/lab_pin.sym} -80 880 0 1 {name=l73 lab=N}
-C {devices/lab_pin.sym} -80 850 0 1 {name=l74 lab=VN}
+T {No pseudo-resistor on N: its DC path is R2 from O, closed by the OTRA loop, so
+CFN integrates and VN is set by the gain stage; a pseudo-resistor here put a
+TOhm element inside a loop of gain 1e7 and the operating point failed (design note 6)} -260 800 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} -100 700 0 0 {name=CWN model=cparasitic C=20f spiceprefix=X}
 T {CWN 20 fF: estimated wire load of N} -60 680 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -100 670 0 1 {name=l75 lab=N}
 C {devices/lab_pin.sym} -100 730 0 1 {name=l76 lab=VSS}
 T {---- gain stage: VN - VP differenced and integrated onto O ----} 200 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {name=MTG l=4u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MTG 3u/4u: 0.6 uA tail (3/5 of MB2): gm5 = 8.4 uS, so gm5 x RZ = 84 is the
-flat transresistance gain that keeps CX resistive, not inductive, above the corner} 340 250 0 0 0.15 0.15 {}
+T {MTG 3u/4u: 0.6 uA tail (3/5 of MB2): gm5 = 8.4 uS, so gm5 x RZ = 34 is the
+flat gain that keeps CX resistive, not inductive, above the corner} 340 250 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 320 270 0 1 {name=l77 lab=CSG}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l78 lab=NB}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l79 lab=VSS}
@@ -198,10 +206,11 @@ C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CC model=cap_cmim w=57.7e-6 l=57.7e-
 T {CC 5 pF: Miller capacitor; gm5/CC = 270 kHz integrator below the RZ zero} 1240 -50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=l105 lab=X1}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l106 lab=XC}
-C {sg13g2_pr/rhigh.sym} 1200 150 0 0 {name=RZ w=0.5e-6 l=3.088e-3 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {RZ 10 MOhm rhigh (0.5u x 3.088 mm, 1.853 mm per 6 MOhm as simulated): a zero at 3 kHz that
-turns the integrator into integrator plus flat gain gm5 x RZ = 84; with a pure integrator
-the emulated C turned into an inductor above 2 kHz (design note 3)} 1240 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1200 150 0 0 {name=RZ w=0.5e-6 l=1.235e-3 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {RZ 4 MOhm rhigh (0.5u x 1.235 mm, 1.853 mm per 6 MOhm as simulated): a zero at 8 kHz that
+turns the integrator into integrator plus flat gain gm5 x RZ = 34; with a pure integrator
+the emulated C turned into an inductor above 2 kHz (design note 3); 10 MOhm put the loop's
+crossover at 0.5 MHz, past the ports' poles (design note 8)} 1240 100 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1200 120 0 1 {name=l107 lab=XC}
 C {devices/lab_pin.sym} 1200 180 0 1 {name=l108 lab=O}
 C {sg13g2_pr/cap_cpara.sym} 1200 300 0 0 {name=CWO model=cparasitic C=30f spiceprefix=X}

@@ -5,11 +5,11 @@
 *
 * The OTRA's inner ground REF is tied to OUT, the buffer's copy of CX: this is the
 * bootstrapped OTRA ground that keeps R1 free of signal at DC (architecture, choice 1).
-* kuscap_core joins the OTRA with its network (R1, R2, CL, Cs, guard) as one core,
+* kuscap_core joins the OTRA with its network (R1, R2, CL, Cs with RC, the body dummy CD) as one core,
 * the cell that is later drawn as one layout.
 .subckt kuscap_core VDD VSS IB_OTRA VREF CX O OUT
 xotra VDD VSS IB_OTRA P N O OUT kuscap_otra
-xnet CX O N P VREF OUT VSS kuscap_net
+xnet CX O N P VREF VSS kuscap_net
 .ends kuscap_core
 
 .subckt kuscap VDD VSS IBIAS VREF IN CX OUT

@@ -15,23 +15,21 @@
 
 .param vcm=1.65
 
-* the cell: CX O N P VREF OUT VSS
-XNET cx o n p vref out 0 kuscap_net
+* the cell: CX O N P VREF VSS
+XNET cx o n p vref 0 kuscap_net
 
 VO o 0 dc {vcm} ac 1
 * N at AC ground; I(VN) is the current out of the cell's N port
 VN n 0 dc {vcm}
-* OUT drives the guard through RG: AC ground here
-VOUT out 0 dc {vcm}
 VCX cx 0 dc {vcm}
 VP p 0 dc {vcm}
 VREF vref 0 dc {vcm}
 
 * one R2 unit alone, same size as in the cell, at the same common mode
-* (10 mV across it, body at the common mode like the guard)
+* (10 mV across it, body on the substrate as in the cell)
 VUC ucm 0 dc {vcm}
 VU ua ucm dc 10m
-XU ua ucm ucm rhigh w=0.5e-6 l=1.853e-3 m=1 b=0
+XU ua ucm 0 rhigh w=0.5e-6 l=1.853e-3 m=1 b=0
 
 .control
 set num_threads=1
