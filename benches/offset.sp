@@ -3,12 +3,13 @@
 .include benches/chain.spice
 vdd vdd 0 {vdd}
 vsrc src 0 dc {vdd/2}
-.options abstol=1e-15 reltol=1e-4 method=gear
+.options abstol=1e-15 method=gear
 .control
 set num_threads=1
 tran 20u 20m
 let m_off = -1000
-meas tran m_off avg par('v(out) - v(src)') from=15m to=20m
+let m_d = v(out) - v(src)
+meas tran m_off avg m_d from=15m to=20m
 if m_off < -999
   echo "ERROR: offset: no settled output"
   quit 1

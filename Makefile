@@ -1,0 +1,88 @@
+# Kuscap: every step of the flow. Run from the project root.
+#   make netlist   leaf schematics to build/xschem/ (xschem)
+#   make sim       the main job: the whole chain at tt, its table of figures
+#   make test      what CI runs: unit tests, then signoff run on each configuration
+#   make design    the design runs of the review's findings (DR1..DR9)
+# Steps not built yet (layout, drc, lvs, model, plots, sweeps) stop with a
+# message; signoff/pending lists them.
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := kuscap_otra kuscap_buf kuscap_bias kuscap_net kuscap_rs
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PYTHON ?= python3
+NGSPICE := ngspice -b
+
+.PHONY: all netlist sim test unit signoff design dr1 dr2 dr3 dr4 dr9 \
+        layout drc lvs model plots sweeps clean
+
+all: netlist
+
+netlist: $(NETLISTS) .spiceinit
+
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@test -s $@ || { echo "netlist: $@ not written"; exit 1; }
+	@! grep -n "IS MISSING\|^\*\*.*ERROR" $@ || { echo "netlist: $@ has errors"; exit 1; }
+
+# ngspice's kit setup (OSDI models, model paths) for the design runs, which use
+# plain ngspice from the project root; signoff writes its own.
+.spiceinit: $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+	cp $< $@
+
+sim: netlist
+	tools/sim_tt.sh
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# signoff run, whole, on each configuration in signoff/ (the locked limits files
+# are included by them, not run alone); then the list of what is still open.
+signoff: netlist
+	@set -e; for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c; done
+	@echo "== signoff/pending (open items, each with its reason)"
+	@cat signoff/pending
+
+# ---- design runs (results in README's review table) ----
+design: dr1 dr2 dr3 dr4 dr9
+
+build/design:
+	mkdir -p build/design
+
+dr1: netlist | build/design
+	$(NGSPICE) benches/design/dr1_otra_noise.sp | tee build/design/dr1.log | grep "^dr1\|ERROR"
+	$(PYTHON) tools/noise_top.py build/design/dr1_noise.raw 5 | tee -a build/design/dr1.log
+
+dr2: netlist | build/design
+	signoff sim signoff/kuscap.toml noise --corner tt > build/design/dr2.log 2>&1
+	grep "^noise" build/design/dr2.log
+	$(PYTHON) tools/noise_top.py build/signoff/kuscap.sim.noise/spec/noise/tt/noise_spectra.raw 5 \
+	  'xotra\.xm(t|1|2|3|4)p|xotra\.xmr[a-d]p' | tee -a build/design/dr2.log
+	$(PYTHON) tools/noise_top.py build/signoff/kuscap.sim.noise/spec/noise/tt/noise_spectra.raw 0 \
+	  'xotra\.xm(t|1|2|3|4)n' | tee -a build/design/dr2.log
+
+dr3: netlist | build/design
+	$(NGSPICE) benches/design/dr3_step.sp | tee build/design/dr3_step.log | grep "^dr3\|ERROR"
+	$(NGSPICE) benches/design/dr3_rey.sp | tee build/design/dr3_rey.log | grep "^dr3\|ERROR"
+
+dr4: netlist | build/design
+	$(NGSPICE) benches/design/dr4_net.sp | tee build/design/dr4.log | grep "^dr4\|ERROR"
+
+# DR9: thd and offset at abstol 1e-15 (as signed off) and 1e-16, at tt.
+dr9: netlist | build/design
+	tools/dr9_abstol.sh
+
+# ---- steps not built yet: each is a row of signoff/pending ----
+layout drc lvs model plots sweeps:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+clean:
+	rm -rf build .spiceinit
