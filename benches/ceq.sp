@@ -6,7 +6,7 @@
 .include benches/chain.spice
 vdd vdd 0 {vdd}
 vsrc src 0 dc {vdd/2} sin({vdd/2} 0.25 50 0 0 0)
-.options reltol=1e-4 method=gear
+.options method=gear
 .control
 set num_threads=1
 tran 20u 60m 20m 20u
