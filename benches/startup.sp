@@ -15,9 +15,21 @@ esrc src 0 vdd 0 0.5
 .control
 set num_threads=1
 op
+let m_vdd0 = v(vdd)
 let m_out0 = v(out)
 let m_o0 = v(xdut.o)
 let m_i0 = i(vdd)
+* the operating point must be the working state (OUT at mid-supply, O with it),
+* else the bench would compare the ramp with a wrong state: a failed operating
+* point becomes a transient one in ngspice and can land anywhere
+if abs(m_out0 - $&m_vdd0/2) > 0.1
+  echo "ERROR: startup: the operating point is not the working state (OUT)"
+  quit 1
+end
+if abs(m_o0 - m_out0) > 0.1
+  echo "ERROR: startup: the operating point is not the working state (O)"
+  quit 1
+end
 set out0 = "$&m_out0"
 set o0 = "$&m_o0"
 set i0 = "$&m_i0"
