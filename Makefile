@@ -40,6 +40,7 @@ sim: netlist
 test: unit signoff
 
 unit:
+	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install -q pytest
 	$(PYTHON) -m pytest -q tests
 
 # signoff run, whole, on each configuration in signoff/ (the locked limits files

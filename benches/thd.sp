@@ -9,7 +9,7 @@
 vdd vdd 0 {vdd}
 vsrc src 0 dc {vdd/2} sin({vdd/2} 0.25 50 0 0 0)
 * port currents are nA: resolve them (design review DR9)
-.options abstol=1e-15 reltol=1e-4 method=gear
+.options abstol=1e-15 method=gear
 .control
 set num_threads=1
 tran 20u 60m 20m 20u

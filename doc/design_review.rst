@@ -1,0 +1,61 @@
+Kuscap design review: cases held for the plan
+=============================================
+
+The second review of the plan (issue 4) found four cases by reading the plan
+and the specification. Each case below held for the plan as written; this page
+says, in the project's words, what the case was and where it stands in the
+design. The first review's findings (DR1 to DR9) and their runs are in the
+README's review table.
+
+Case 1: THD was checked only with matched ports
+-----------------------------------------------
+
+The plan's thd bench runs the typical corner without mismatch, where the two
+ports' nonlinear pseudo-resistor currents are equal and cancel in the OTRA's
+difference. In silicon the ports differ, and the uncancelled part reaches OUT
+multiplied by Km and Rs.
+
+Where it stands: the project's row ``thd_mismatch`` holds THD to -46 dB over the
+30 fixed-seed mismatch samples at tt (signoff/kuscap.toml). The design also
+keeps the pseudo-resistor's share small: Cf equals Cs, so it sees at most
+0.25 V, split over two series pairs; N has no pseudo-resistor at all. Worst
+sample: -88.7 dB (signoff sim thd, tt, schematic).
+
+Case 2: start-up could pass a circuit that settles in a wrong state
+-------------------------------------------------------------------
+
+The plan's start-up figure was the time until OUT stays within 5 mV of the
+run's own last value, so a chain stuck with O at a rail, or never leaving 0 V,
+would read a short time and pass.
+
+Where it stands: benches/startup.sp solves the operating point at full supply
+first, stops unless that point is the working state (OUT at mid-supply, O with
+it), measures settling against that point's OUT, and prints state_err_mv (final
+OUT and O against the operating point) and idd_err_pct (final supply current
+against it). The project's rows ``startup_state`` (5 mV) and ``startup_supply``
+(5 %) hold them at every corner.
+
+Case 3: the port amplifiers' own loops had no stability bench
+-------------------------------------------------------------
+
+Each port is a local feedback amplifier. The plan broke the chain only at O and
+OUT, so an unstable or poorly damped port loop could hide behind a good margin
+at O.
+
+Where it stands: still open, listed in signoff/pending (``port_loops``). A
+return-ratio bench at VP and VN needs the port amplifiers' outputs breakable in
+the bench fixture. The loop benches now count Nyquist crossings, so an
+encirclement of -1 anywhere in the loop at O fails otra_pm.
+
+Case 4: no cell covered the assembled core
+------------------------------------------
+
+The plan split the core between kuscap_otra and kuscap_net and joined them only
+in the top-level netlist, so a swapped P and N in a later layout would pass
+every leaf's LVS, and the joining wires' capacitance would be missing from the
+extracted reruns.
+
+Where it stands: spice/kuscap.spice has the cell ``kuscap_core`` (the OTRA with
+R1, R2, CL, Cs, RC and CD); Rs is the separate leaf kuscap_rs outside it. The
+core's layout, drawn as that one cell with its DRC, LVS and extracted reruns, is
+not built yet and is listed in signoff/pending (``layout_core``).
