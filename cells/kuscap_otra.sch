@@ -9,7 +9,7 @@ Two quiet ports P and N, each a charge amplifier (PMOS-input OTA with Cf = 20 pF
 holds its port at REF and carries no quiescent current into it; P's DC path is a
 pseudo-resistor, N's is R2 through the OTRA loop.
 Their outputs VP and VN are differenced into a common-source gain stage (NMOS pair, PMOS CS,
-Miller Cc) that integrates VN - VP onto O below 3 kHz and has a flat gain of 84 above:
+Miller Cc) that integrates VN - VP onto O below 8 kHz and has a flat gain of 34 above:
 O = (Ip - In) / (s Cf) * gm5 (1/(s Cc) + RZ).
 Bias: 1 uA pulled out of IB by kuscap_bias.} -1000 -1000 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -1000 -760 0 0 {name=p1 lab=VDD}
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} -880 0 0 1 {name=l16 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} -900 150 0 0 {name=M1P l=8u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {M1P 80u/8u: REF side of the pair; 640 um2 of gate for flicker
 (0.13 uV/rtHz at 100 Hz for 160 um2 measured here, so about 0.07 at 640 um2);
-W/L = 10 keeps it in weak inversion at 0.5 uA for the most gm; well tied to CSP} -860 100 0 0 0.15 0.15 {}
+W/L = 10 keeps it near weak inversion at 2 uA for the most gm; well tied to CSP} -860 100 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -880 120 0 1 {name=l17 lab=CSP}
 C {devices/lab_pin.sym} -920 150 0 0 {name=l18 lab=REF}
 C {devices/lab_pin.sym} -880 180 0 1 {name=l19 lab=D1P}
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} -580 330 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} -580 300 0 1 {name=l32 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -300 150 0 0 {name=CFP model=cap_cmim w=57.7e-6 l=57.7e-6 m=4 spiceprefix=X}
 T {CFP 4 x 5 pF = 20 pF: equal to Cs, so VP swings only +-(v - VREF) about REF
-(0.48 V peak at 0.5 Vpp in) and the pseudo-resistor sees at most 0.25 V;
+(0.25 V peak at 0.5 Vpp in) and the pseudo-resistor sees at most 0.25 V;
 top plate on P, bottom plate (substrate parasitic) on the driven VP} -260 100 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -300 120 0 1 {name=l33 lab=P}
 C {devices/lab_pin.sym} -300 180 0 1 {name=l34 lab=VP}
@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} 580 150 0 0 {name=l86 lab=VN}
 C {devices/lab_pin.sym} 620 180 0 1 {name=l87 lab=CSG}
 C {devices/lab_pin.sym} 620 150 0 1 {name=l88 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M7 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {M7 2u/8u: mirror diode at 0.1 uA; long for low gm and noise} 340 -50 0 0 0.15 0.15 {}
+T {M7 2u/8u: mirror diode at 0.3 uA (half of MTG); long for low gm and noise} 340 -50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l89 lab=VDD}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l90 lab=D5}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l91 lab=D5}

@@ -31,7 +31,11 @@ with every sign-off bench. No block is drawn yet.
 
 kuscap_core (spice/kuscap.spice) joins the OTRA with its network; kuscap is the
 top level with ports VDD VSS IBIAS VREF IN CX OUT. The leaves are xschem
-schematics in cells/, each device's size with its reason beside it.
+schematics in cells/, each device's size with its reason beside it. All MOS
+are sg13_hv; their junction areas and perimeters are left at 0, which the kit's
+models take as "compute them from w and ng" (a kit fact from the project's
+tool notes, not checked here); the estimated wire loads are the kit's
+cparasitic on P, N, O, CX and the OTRA's inner nodes, until the layout exists.
 
 The four techniques of the plan are in this cut: the OTRA's ground is the
 buffer's output (REF = OUT), so R1 carries no signal at DC; Rs is rppd while R1
