@@ -74,9 +74,12 @@ passives). "Met" means met at every corner the row names.
 | startup_state (project) | startup.state_err_mv | ≤ 5 mV | 0.013 | 0.105 | 0.202 | yes | schematic |
 | startup_supply (project) | startup.idd_err_pct | ≤ 5 % | 0.001 | 0.018 | 0.002 | yes | schematic |
 
-The model rows, the layout of the core, the planted faults, the
-corner-measurement script and the datasheet are not built yet; they stand in
-signoff/pending with their reasons, as do the open review findings below.
+One planted fault runs with every sign-off: tests/faults/cs_bypasses_rc.patch
+wires Cs past RC, and otra_pm must fail on it (it reads 0 deg at every corner:
+the loop encircles -1). The model rows, the layout of the core, the other
+planted faults, the corner-measurement script and the datasheet are not built
+yet; they stand in signoff/pending with their reasons, as do the open review
+findings below.
 
 ## Sign-off
 

@@ -76,7 +76,10 @@ Why: the return ratio's phase fell through -180 deg at +19 dB near 100 kHz and
 on to -440 deg at the crossover (500 kHz): the Nyquist plot encircles -1, and
 the bench wrapped -440 deg to a healthy-looking -80 deg.
 Fix (bench): both loop benches count the net crossings of -180 deg (mod 360)
-while |T| > 1; a loop that encircles -1 prints pm_deg = 0. Fix (circuit): note 8.
+while |T| > 1; a loop that encircles -1 prints pm_deg = 0. Run by hand on the
+first cut's netlist, otra_loop now prints nyquist_net_crossings = 1 and
+pm_deg = 0; the planted fault tests/faults/cs_bypasses_rc.patch (Cs wired past
+RC) reads 0 deg at every corner in signoff run. Fix (circuit): note 8.
 
 ## 8. The OTRA loop crossed over beyond its own ports' bandwidth
 
