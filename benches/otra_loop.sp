@@ -1,82 +1,11 @@
 * Kuscap bench otra_loop: return ratio at the OTRA output O: every path from O (R1 into CX and the buffer, R2 and CL into N) is on the return side.
-* Tian's two-injection method (a voltage probe vi in series, then a current
-* probe ii into the load side), valid for any impedances on both sides of the cut.
-* Prints pm_deg (phase margin at the last unity crossing) and gm_db (gain margin
-* at the first -180 degree crossing above it, 100 if there is none up to 100 MHz).
-* Nyquist check first: each time the phase crosses -180 deg (mod 360) while
-* |T| > 1 counts +1 going down and -1 going up; a net count other than 0 means
-* the loop encircles -1 and the chain is unstable whatever the margin at the
-* crossover reads (a phase that falls by 360 deg above 0 dB wraps to a healthy
-* looking margin). Such a loop prints pm_deg = 0 and gm_db = 0.
+* The cut, its probes and the analysis (Tian's method, with a Nyquist check)
+* are described in benches/loop_tian.spice.
 .include benches/loop_fixture.spice
 vdd vdd 0 {vdd}
 vsrc src 0 dc {vdd/2}
 vshort out_ld out_drv dc 0
 vi o_ld o_drv dc 0 ac 0
 ii 0 o_ld dc 0 ac 0
-.control
-set num_threads=1
-alter vi ac = 1
-alter ii ac = 0
-ac dec 40 1 1e8
-let m_vx1 = v(o_ld)
-let m_ix1 = i(vi)
-alter vi ac = 0
-alter ii ac = 1
-ac dec 40 1 1e8
-let m_vx2 = v(o_ld)
-let m_ix2 = i(vi)
-let tr = -1/(1-1/(2*(ac1.m_ix1*m_vx2 - ac1.m_vx1*m_ix2) + ac1.m_vx1 + m_ix2))
-let trdb = db(tr)
-let trph = 180/pi*cph(tr)
-let m_nyq = 0
-let m_k = 1
-while m_k < length(trdb)
-  if trdb[m_k] > 0
-    let m_a = floor((trph[m_k-1] + 180) / 360)
-    let m_b = floor((trph[m_k] + 180) / 360)
-    if m_b < m_a
-      let m_nyq = m_nyq + 1
-    end
-    if m_b > m_a
-      let m_nyq = m_nyq - 1
-    end
-  end
-  let m_k = m_k + 1
-end
-echo "nyquist_net_crossings = $&m_nyq"
-if m_nyq <> 0
-  echo "otra_loop: unstable, the return ratio encircles -1"
-  echo "pm_deg = 0"
-  echo "gm_db = 0"
-  quit 0
-end
-let m_fc = -1
-meas ac m_fc when trdb=0 fall=last
-if m_fc < 0
-  echo "ERROR: otra_loop: the return ratio never crosses unity"
-  quit 1
-end
-let m_ph = 0
-meas ac m_ph find trph at=m_fc
-let pm = 180 + m_ph
-while pm > 180
-  let pm = pm - 360
-end
-while pm <= -180
-  let pm = pm + 360
-end
-let trph180 = trph - m_ph + pm - 180
-let m_f180 = -1
-meas ac m_f180 when trph180=-180 from=m_fc cross=1
-let gm = 100
-if m_f180 > 0
-  meas ac m_g180 find trdb at=m_f180
-  let gm = -m_g180
-end
-let fckhz = m_fc / 1000
-echo "pm_deg = $&pm"
-echo "gm_db = $&gm"
-echo "fc_khz = $&fckhz"
-.endc
-.end
+vcut cut o_ld dc 0
+.include benches/loop_tian.spice
