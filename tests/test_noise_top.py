@@ -1,6 +1,6 @@
 """Tests of tools/noise_top.py, the noise bench's ranking of device contributions.
 
-Inputs are ASCII raw files written for these tests (tests/cases/): flat noise
+Inputs are files in ngspice's ASCII raw format written for these tests (tests/cases/): flat noise
 densities over 0 to 100 Hz, so each device's integrated noise is its density
 times 10 (sqrt of 100 Hz).
 """
@@ -23,7 +23,7 @@ def case(name):
 
 
 def test_known_values_and_order():
-    ranked = noise_top.rank(case("noise_known.raw"), 5)
+    ranked = noise_top.rank(case("noise_known.txt"), 5)
     names = [d for d, _ in ranked]
     # a device's own sub-source (n.xb.nr1_extra) is folded, not listed
     assert names == ["n.xb.nr1", "n.xa.nr1", "d.xc"]
@@ -34,24 +34,24 @@ def test_known_values_and_order():
 
 
 def test_order_follows_values_not_listing():
-    ranked = noise_top.rank(case("noise_swapped.raw"), 2)
+    ranked = noise_top.rank(case("noise_swapped.txt"), 2)
     assert ranked[0][0] == "n.xa.nr1"
     assert ranked[0][1] == pytest.approx(2e-6, rel=1e-9)
     assert ranked[1][0] == "n.xb.nr1"
 
 
 def test_count_limits_the_list():
-    assert len(noise_top.rank(case("noise_known.raw"), 1)) == 1
+    assert len(noise_top.rank(case("noise_known.txt"), 1)) == 1
 
 
 def test_share_is_rss_of_matching_devices():
-    part = noise_top.share(case("noise_known.raw"), r"\.x[ab]\.")
+    part = noise_top.share(case("noise_known.txt"), r"\.x[ab]\.")
     assert part == pytest.approx((4e-12 + 1e-12) ** 0.5, rel=1e-9)
 
 
 def test_share_with_no_match_fails():
     with pytest.raises(ValueError):
-        noise_top.share(case("noise_known.raw"), "nothing_like_this")
+        noise_top.share(case("noise_known.txt"), "nothing_like_this")
 
 
 def run(*args):
@@ -60,19 +60,19 @@ def run(*args):
 
 
 def test_cli_prints_contrib_lines():
-    out = run(case("noise_known.raw"), "2")
+    out = run(case("noise_known.txt"), "2")
     assert out.returncode == 0
     assert out.stdout.splitlines() == ["contrib n.xb.nr1 : 2e-06", "contrib n.xa.nr1 : 1e-06"]
 
 
 def test_missing_file_fails():
-    out = run(case("no_such_file.raw"))
+    out = run(case("no_such_file.txt"))
     assert out.returncode == 1
     assert "ERROR" in out.stderr
 
 
 def test_garbled_file_fails():
-    out = run(case("noise_garbled.raw"))
+    out = run(case("noise_garbled.txt"))
     assert out.returncode == 1
     assert "ERROR" in out.stderr
 
