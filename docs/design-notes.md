@@ -111,7 +111,7 @@ What failed: thd printed -3.3 dB for a clean sine.
 Why: ngspice padded the 2001-point record to 2048 with zeros, a step from the
 1.65 V level that leaked into every bin.
 Fix: thd and ceq take each harmonic by its own Fourier sum over exactly two
-periods (2000 points every 20 us): -90.7 dB at tt.
+periods (2000 points every 20 us): -91.9 dB at tt (signoff run).
 
 ## 11. ngspice's per-device noise totals read 1.6 times high
 
