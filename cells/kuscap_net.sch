@@ -120,11 +120,11 @@ C {devices/lab_pin.sym} -80 130 0 1 {name=l74 lab=VREF}
 C {sg13g2_pr/cap_cmim.sym} 20 100 0 0 {name=CS4 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l75 lab=PCS}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l76 lab=VREF}
-T {RC = rhigh w=0.5u l=617.7u, 2.0 MOhm, P to PCS, body VSS: in series with Cs it puts 20 kOhm (RC/Km) in series with Ceq and turns the OTRA loop's return through R1, CX, the buffer, REF and Cs from flat into a single roll-off above 4 kHz (DR3); the loop crosses near 25 kHz, under the port amplifiers' bandwidth (design note 8)} 200 20 0 0 0.15 0.15 {}
+T {RC = rhigh w=0.5u l=617.7u, 2.0 MOhm, P to PCS, body VSS: in series with Cs it puts 20 kOhm (RC/Km) in series with Ceq and turns the OTRA loop's return through R1, CX, the buffer, REF and Cs from flat into a single roll-off above 4 kHz (DR3); the loop crosses near 30 kHz at tt (otra_loop), under the port amplifiers' bandwidth (design note 8)} 200 20 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 220 100 0 0 {name=RC w=0.5e-6 l=617.7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 220 70 0 1 {name=l77 lab=P}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l78 lab=PCS}
-T {CD = cap_cmim 38.1u x 38.1u = 2.18 pF, P to VREF: the dummy body. The R2 line's body capacitance (25 units x 0.174 pF = 4.35 pF, to the substrate) draws s C_R2/2 V(REF) through N; CD draws the same through P, so the OTRA's difference cancels it: Ceq = Km (Cs + CD - C_R2/2) = Km Cs. Without it Ceq read 11 % low; the guard well it replaces added a REF-to-N path that broke the OTRA loop (design note 9)} 200 150 0 0 0.15 0.15 {}
+T {CD = cap_cmim 38.1u x 38.1u = 2.18 pF, P to VREF: the dummy body. The R2 line's body capacitance (25 units x 0.174 pF = 4.35 pF, to the substrate) draws s C_R2/2 V(REF) through N; CD draws the same through P, so the OTRA's difference cancels it: Ceq = Km (Cs + CD - C_R2/2) = Km Cs. Without it Ceq would read about 11 % low (the plan's estimate, not simulated here); the guard well it replaces added a REF-to-N path that broke the OTRA loop (design note 9)} 200 150 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 320 240 0 0 {name=CD model=cap_cmim w=38.1e-6 l=38.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 320 210 0 1 {name=l79 lab=P}
 C {devices/lab_pin.sym} 320 270 0 1 {name=l80 lab=VREF}

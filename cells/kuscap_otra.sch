@@ -85,11 +85,11 @@ C {devices/lab_pin.sym} -300 120 0 1 {name=l33 lab=P}
 C {devices/lab_pin.sym} -300 180 0 1 {name=l34 lab=VP}
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 300 0 0 {name=MRAP l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MRAP..MRDP 2u/1u: pseudo-resistor, the DC path of CFP: two anti-parallel pairs of
-diode-connected PMOS in series (inner node PM). Near 1 TOhm at 0 V at tt (0.01 Hz with CFP),
+diode-connected PMOS in series (inner node PM). 1.1 TOhm near 0 V at tt (0.007 Hz with CFP),
 so the ECG band sees a pure charge amplifier; each pair sees half of the up to 0.25 V
-across CFP, which keeps its current near 1 pA at tt (0.1 % of the 1.5 nA in CFP).
-One 1u/2u pair was 10 times less conductive near 0 V at slow_cold and the operating
-point failed there (design note 6)} -260 230 0 0 0.15 0.15 {}
+across CFP: 0.6 pA at 0.25 V at tt, 32 pA at ff 70 C (0.04 % and 2 % of the 1.5 nA in CFP).
+Near 0 V at ss 0 C it conducts twice as much as one 1u/2u pair, with which the operating
+point failed at slow_cold (design note 6). Figures: DC sweeps of the stack alone, by hand} -260 230 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -280 270 0 1 {name=l35 lab=PM}
 C {devices/lab_pin.sym} -320 300 0 0 {name=l36 lab=VP}
 C {devices/lab_pin.sym} -280 330 0 1 {name=l37 lab=VP}

@@ -59,19 +59,22 @@ point failed at tt in most mismatch samples, and at slow_cold it failed with
 the default tolerances; a 1u/2u pseudo-resistor pair on each port.
 Why: N's pseudo-resistor sat inside a loop of gain near 1e7 (O, R2, N, the
 charge amplifier, the gain stage): Newton could not meet the tolerances there.
-At slow_cold the 1u/2u pair is ten times less conductive near 0 V.
+A 1u/2u pair conducts 32 times less near 0 V at ss, 0 C than at tt (DC sweep of
+the pair alone, by hand).
 Fix: no pseudo-resistor on N: R2 from O is N's DC path through the OTRA loop,
 so CFN integrates and the gain stage sets VN. P's pseudo-resistor is two
-anti-parallel pairs of 2u/1u PMOS in series (each pair sees half of the swing).
+anti-parallel pairs of 2u/1u PMOS in series (each pair sees half of the swing;
+near 0 V at ss, 0 C the stack conducts twice as much as one 1u/2u pair).
 The operating point now solves at every corner and in every mismatch sample
 (signoff run) with ngspice's default reltol (1e-3): thd and offset keep
 abstol 1e-15 (DR9), and at reltol 1e-4 six of the 30 mismatch samples still
-fell to the transient fallback (their THD read 20 dB worse, unsettled).
+fell to the transient fallback (their THD read up to 19 dB worse).
 
 ## 7. The OTRA loop was unstable while its margin read 100 degrees
 
-What failed: the whole chain oscillated in a transient (O rail to rail near
-100 kHz) while otra_loop printed a phase margin of 100 deg.
+What failed: the whole chain oscillated in a transient (the supply bench's deck
+run by hand: O rail to rail, period near 10 us) while otra_loop printed a
+phase margin of 100 deg.
 Why: the return ratio's phase fell through -180 deg at +19 dB near 100 kHz and
 on to -440 deg at the crossover (500 kHz): the Nyquist plot encircles -1, and
 the bench wrapped -440 deg to a healthy-looking -80 deg.
@@ -85,7 +88,8 @@ RC) reads 0 deg at every corner in signoff run. Fix (circuit): note 8.
 
 What failed: the loop through R1, CX, the buffer, REF and Cs into P is flat
 (about k Cs/Cf gm5 RZ = 21) above 200 Hz, so the loop crossed near 500 kHz,
-past the port charge amplifiers' poles (1 uA tails: near 100 kHz).
+past the port charge amplifiers' poles (1 uA tails: near 100 kHz, estimated
+from gm and the load at VP).
 Fix: RC = 2 MOhm in series with Cs (a single roll-off above 4 kHz; 20 kOhm in
 series with Ceq), RZ from 10 to 4 MOhm, and 4 uA port tails (mirrors 16u/20u).
 otra_loop now reads 71 deg at 30 kHz at tt (57 deg at fast_hot). RC is now the
@@ -97,9 +101,11 @@ What failed: the plan's n-well guard under the resistor array, the kit's
 ddnwpsub diode, stops every bench: signoff reports that the schematic has no
 .subckt ddnwpsub (the kit defines it in diodes.lib, which signoff's corner
 header does load). The kit's isolbox (isolated p-well) that signoff accepts has
-about 62 pF of p-well to deep n-well junction, so the guard lagged OUT above
-2.6 kHz, and the line's body current then reached N from REF with its own
-phase: with it the OTRA loop had 35 deg at best.
+about 62 pF of p-well to deep n-well junction (the model's area capacitance
+times the array's area), so the guard lagged OUT above about 2.6 kHz through
+its 1 MOhm, and the line's body current then reached N from REF with its own
+phase: with it the OTRA loop had 35 deg at best (return-ratio runs by hand
+while choosing RC and RZ; without the isolbox 48 deg).
 Fix: no guard. The rhigh bodies sit on the substrate (VSS), and CD (2.18 pF of
 cap_cmim, C_R2/2) at P draws the same common-mode current through P that the
 line draws through N, so the OTRA's difference cancels it: Ceq reads 2.01 nF
