@@ -73,7 +73,7 @@ fell to the transient fallback (their THD read up to 19 dB worse).
 ## 7. The OTRA loop was unstable while its margin read 100 degrees
 
 What failed: the whole chain oscillated in a transient (the supply bench's deck
-run by hand: O rail to rail, period near 10 us) while otra_loop printed a
+run by hand: O swung rail to rail) while otra_loop printed a
 phase margin of 100 deg.
 Why: the return ratio's phase fell through -180 deg at +19 dB near 100 kHz and
 on to -440 deg at the crossover (500 kHz): the Nyquist plot encircles -1, and
