@@ -23,7 +23,7 @@ def case(name):
 
 
 def test_known_values_and_order():
-    ranked = noise_top.rank(case("noise_known.txt"), 5)
+    ranked = noise_top.rank(noise_top.device_totals(case("noise_known.txt")), 5)
     names = [d for d, _ in ranked]
     # a device's own sub-source (n.xb.nr1_extra) is folded, not listed
     assert names == ["n.xb.nr1", "n.xa.nr1", "d.xc"]
@@ -34,24 +34,24 @@ def test_known_values_and_order():
 
 
 def test_order_follows_values_not_listing():
-    ranked = noise_top.rank(case("noise_swapped.txt"), 2)
+    ranked = noise_top.rank(noise_top.device_totals(case("noise_swapped.txt")), 2)
     assert ranked[0][0] == "n.xa.nr1"
     assert ranked[0][1] == pytest.approx(2e-6, rel=1e-9)
     assert ranked[1][0] == "n.xb.nr1"
 
 
 def test_count_limits_the_list():
-    assert len(noise_top.rank(case("noise_known.txt"), 1)) == 1
+    assert len(noise_top.rank(noise_top.device_totals(case("noise_known.txt")), 1)) == 1
 
 
 def test_share_is_rss_of_matching_devices():
-    part = noise_top.share(case("noise_known.txt"), r"\.x[ab]\.")
+    part = noise_top.share(noise_top.device_totals(case("noise_known.txt")), r"\.x[ab]\.")
     assert part == pytest.approx((4e-12 + 1e-12) ** 0.5, rel=1e-9)
 
 
 def test_share_with_no_match_fails():
     with pytest.raises(ValueError):
-        noise_top.share(case("noise_known.txt"), "nothing_like_this")
+        noise_top.share(noise_top.device_totals(case("noise_known.txt")), "nothing_like_this")
 
 
 def run(*args):

@@ -26,7 +26,7 @@ import sys
 
 
 def read_ascii_raw(path):
-    """Return {name: [values]} from an ngspice ASCII raw file (one plot)."""
+    """Return (names, {name: [values]}) from an ngspice ASCII raw file (one plot)."""
     with open(path) as fh:
         lines = fh.read().splitlines()
     nvars = npts = None
@@ -89,13 +89,13 @@ def device_totals(path):
     return {d: integrate(freq, data["onoise_" + d]) for d in top}
 
 
-def rank(path, count=5):
-    values = device_totals(path)
+def rank(values, count=5):
+    """The count largest of {device: V rms}, largest first."""
     return sorted(values.items(), key=lambda kv: -kv[1])[:count]
 
 
-def share(path, pattern):
-    values = device_totals(path)
+def share(values, pattern):
+    """The rss of the devices of {device: V rms} whose names match pattern."""
     hits = [v for d, v in values.items() if re.search(pattern, d)]
     if not hits:
         raise ValueError("no device matches %r" % pattern)
@@ -110,8 +110,9 @@ def main(argv):
         argv = [argv[0], os.path.join(os.environ["SIGNOFF_DIR"], "noise_spectra.raw")]
     count = int(argv[2]) if len(argv) > 2 else 5
     try:
-        ranked = rank(argv[1], count)
-        part = share(argv[1], argv[3]) if len(argv) > 3 else None
+        values = device_totals(argv[1])
+        ranked = rank(values, count)
+        part = share(values, argv[3]) if len(argv) > 3 else None
     except (OSError, ValueError, IndexError, re.error) as err:
         print("ERROR: noise_top: %s: %s" % (argv[1], err), file=sys.stderr)
         return 1

@@ -50,7 +50,9 @@ Why: the ports' TOhm pseudo-resistors and the nA-level currents make the
 Jacobian badly scaled; from all nodes at 0 V, gmin and source stepping failed.
 Fix: .nodeset of the signal nodes at mid-supply and of the gain stage's gates a
 PMOS VSG below VDD (benches/chain.spice, benches/loop_fixture.spice), and
-`itl1=1000 gminfactor=2`. Notes 6 and 7 removed the deeper causes.
+`itl1=1000 gminfactor=2`. Note 6 removed the worst cause, but the guesses are
+still needed: with them taken out of the fixtures (a whole signoff run, by
+hand), four benches fell to the fallback and otra_pm read 10.7 deg at slow_cold.
 
 ## 6. A TOhm element inside the OTRA loop: the operating point failed at corners
 
