@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := kuscap_otra kuscap_buf kuscap_bias kuscap_net kuscap_rs
+CELLS := kuscap_otra kuscap_buf kuscap_bias kuscap_net kuscap_rs kuscap_out
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 NGSPICE := ngspice -b

@@ -5,6 +5,8 @@
 vdd vdd 0 {vdd}
 vsrc src 0 dc {vdd/2}
 vshort out_ld out_drv dc 0
+vshp vp_ld vp_drv dc 0
+vshn vn_ld vn_drv dc 0
 vi o_ld o_drv dc 0 ac 0
 ii 0 o_ld dc 0 ac 0
 vcut cut o_ld dc 0

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {kuscap_net: passive network of the Kuscap core (R1, R2 ladder, CL, Cs with its series RC, the body dummy CD, wire loads); Rs is the separate cell kuscap_rs, outside the core} -600 -820 0 0 0.3 0.3 {}
-T {Ports in order: CX O N P VREF VSS. The rhigh bodies sit on the substrate (VSS); CD at P balances the common-mode charge that the R2 line draws through N (design note 9).} -600 -785 0 0 0.2 0.2 {}
+T {Ports in order: CX O N P VREF VSS. The rhigh bodies sit on the substrate (VSS); CD at P, returned to VSS like the line's body, balances the common-mode charge that the R2 line draws through N (design notes 9, 15).} -600 -785 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -560 -670 0 0 {name=p2 lab=CX}
 C {devices/iopin.sym} -560 -640 0 0 {name=p3 lab=O}
 C {devices/iopin.sym} -560 -610 0 0 {name=p4 lab=N}
@@ -124,10 +124,10 @@ T {RC = rhigh w=0.5u l=617.7u, 2.0 MOhm, P to PCS, body VSS: in series with Cs i
 C {sg13g2_pr/rhigh.sym} 220 100 0 0 {name=RC w=0.5e-6 l=617.7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 220 70 0 1 {name=l77 lab=P}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l78 lab=PCS}
-T {CD = cap_cmim 38.1u x 38.1u = 2.18 pF, P to VREF: the dummy body. The R2 line's body capacitance (25 units x 0.174 pF = 4.35 pF, to the substrate) draws s C_R2/2 V(REF) through N; CD draws the same through P, so the OTRA's difference cancels it: Ceq = Km (Cs + CD - C_R2/2) = Km Cs. Without it Ceq would read about 11 % low (the plan's estimate, not simulated here); the guard well it replaces added a REF-to-N path that broke the OTRA loop (design note 9)} 200 150 0 0 0.15 0.15 {}
+T {CD = cap_cmim 38.1u x 38.1u = 2.18 pF, P to VSS: the dummy body, returned to VSS, the node the R2 line's body sees (the review of the first landing measured VSS ripple at OUT at -30 dB at 50 Hz with CD on VREF: design note 15). The R2 line's body capacitance (25 units x 0.174 pF = 4.35 pF, to the substrate) draws s C_R2/2 V(REF) through N; CD draws the same through P, so the OTRA's difference cancels it: Ceq = Km (Cs + CD - C_R2/2) = Km Cs. Without it Ceq would read about 11 % low (the plan's estimate, not simulated here); the guard well it replaces added a REF-to-N path that broke the OTRA loop (design note 9)} 200 150 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 320 240 0 0 {name=CD model=cap_cmim w=38.1e-6 l=38.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 320 210 0 1 {name=l79 lab=P}
-C {devices/lab_pin.sym} 320 270 0 1 {name=l80 lab=VREF}
+C {devices/lab_pin.sym} 320 270 0 1 {name=l80 lab=VSS}
 T {Estimated wire loads (cap_cpara to VSS), removed when the block is drawn: CX 50 fF (Rs, R1, buffer input), O 50 fF (R1, R2, CL, OTRA output), N 30 fF and P 30 fF: equal so C_P - C_N = 0} -300 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} -280 380 0 0 {name=CPCX model=cparasitic C=50f spiceprefix=X}
 C {devices/lab_pin.sym} -280 350 0 1 {name=l81 lab=CX}

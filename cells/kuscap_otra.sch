@@ -19,6 +19,13 @@ C {devices/iopin.sym} -1000 -670 0 0 {name=p4 lab=P}
 C {devices/iopin.sym} -1000 -640 0 0 {name=p5 lab=N}
 C {devices/iopin.sym} -1000 -610 0 0 {name=p6 lab=O}
 C {devices/iopin.sym} -1000 -580 0 0 {name=p7 lab=REF}
+C {devices/iopin.sym} -1000 -550 0 0 {name=p8 lab=VPO}
+C {devices/iopin.sym} -1000 -520 0 0 {name=p9 lab=VP}
+C {devices/iopin.sym} -1000 -490 0 0 {name=p10 lab=VNO}
+C {devices/iopin.sym} -1000 -460 0 0 {name=p11 lab=VN}
+T {VPO and VNO are the port amplifiers' outputs (drains of M2P, M4P and M2N, M4N); VP and VN
+are what they drive (Cf, P's pseudo-resistor, the gain stage's gates). kuscap_core joins VPO to VP
+and VNO to VN; the loop benches cut them apart to measure each port amplifier's own loop.} -700 -580 0 0 0.15 0.15 {}
 T {---- bias: local PMOS reference and the NMOS bias for the gain stage ----} -1000 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -900 -400 0 0 {name=MB0 l=4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MB0 5u/4u: diode for the 1 uA from IB; L=4u so the 1:1 copies match
@@ -61,7 +68,7 @@ T {M2P 80u/8u: P side of the pair, matched to M1P; its gate is the only
 device terminal on P, so no bias current reaches the port} -560 100 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -580 120 0 1 {name=l21 lab=CSP}
 C {devices/lab_pin.sym} -620 150 0 0 {name=l22 lab=P}
-C {devices/lab_pin.sym} -580 180 0 1 {name=l23 lab=VP}
+C {devices/lab_pin.sym} -580 180 0 1 {name=l23 lab=VPO}
 C {devices/lab_pin.sym} -580 150 0 1 {name=l24 lab=CSP}
 C {sg13g2_pr/sg13_hv_nmos.sym} -900 300 0 0 {name=M3P l=20u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {M3P 16u/20u: mirror diode at 2 uA; long so its gm stays under the pair's, and
@@ -73,7 +80,7 @@ C {devices/lab_pin.sym} -880 330 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} -880 300 0 1 {name=l28 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -600 300 0 0 {name=M4P l=20u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {M4P 16u/20u: mirror output, matched to M3P} -560 250 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} -580 270 0 1 {name=l29 lab=VP}
+C {devices/lab_pin.sym} -580 270 0 1 {name=l29 lab=VPO}
 C {devices/lab_pin.sym} -620 300 0 0 {name=l30 lab=D1P}
 C {devices/lab_pin.sym} -580 330 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} -580 300 0 1 {name=l32 lab=VSS}
@@ -89,7 +96,9 @@ diode-connected PMOS in series (inner node PM). 1.1 TOhm near 0 V at tt (0.007 H
 so the ECG band sees a pure charge amplifier; each pair sees half of the up to 0.25 V
 across CFP: 0.6 pA at 0.25 V at tt, 32 pA at ff 70 C (0.04 % and 2 % of the 1.5 nA in CFP).
 Near 0 V at ss 0 C it conducts twice as much as one 1u/2u pair, with which the operating
-point failed at slow_cold (design note 6). Figures: DC sweeps of the stack alone, by hand} -260 230 0 0 0.15 0.15 {}
+point failed at slow_cold (design note 6). Figures: DC sweeps of the stack alone, by hand.
+The operating point at ss, 0 C puts VP about 0.2 V below P (fA against TOhm); 3u/1u moved
+that to -29 mV but its operating point failed at slow_cold (design note 14)} -260 230 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -280 270 0 1 {name=l35 lab=PM}
 C {devices/lab_pin.sym} -320 300 0 0 {name=l36 lab=VP}
 C {devices/lab_pin.sym} -280 330 0 1 {name=l37 lab=VP}
@@ -130,7 +139,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -600 700 0 0 {name=M2N l=8u w=80u ng=8 m=1 model=
 T {M2N 80u/8u: as M2P, gate on N} -560 650 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -580 670 0 1 {name=l53 lab=CSN}
 C {devices/lab_pin.sym} -620 700 0 0 {name=l54 lab=N}
-C {devices/lab_pin.sym} -580 730 0 1 {name=l55 lab=VN}
+C {devices/lab_pin.sym} -580 730 0 1 {name=l55 lab=VNO}
 C {devices/lab_pin.sym} -580 700 0 1 {name=l56 lab=CSN}
 C {sg13g2_pr/sg13_hv_nmos.sym} -900 850 0 0 {name=M3N l=20u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {M3N 16u/20u: as M3P} -860 800 0 0 0.15 0.15 {}
@@ -140,7 +149,7 @@ C {devices/lab_pin.sym} -880 880 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} -880 850 0 1 {name=l60 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -600 850 0 0 {name=M4N l=20u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {M4N 16u/20u: as M4P} -560 800 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} -580 820 0 1 {name=l61 lab=VN}
+C {devices/lab_pin.sym} -580 820 0 1 {name=l61 lab=VNO}
 C {devices/lab_pin.sym} -620 850 0 0 {name=l62 lab=D1N}
 C {devices/lab_pin.sym} -580 880 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} -580 850 0 1 {name=l64 lab=VSS}
@@ -163,15 +172,17 @@ C {devices/lab_pin.sym} 320 270 0 1 {name=l77 lab=CSG}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l78 lab=NB}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 150 0 0 {name=M5 l=8u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {M5 40u/8u: inverting input (VP); 320 um2 for flicker, since this pair's
-noise reaches P halved (VP = 2 x the P-port noise); NMOS for headroom: VP falls to 1.0 V} 340 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 150 0 0 {name=M5 l=4u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M5 160u/4u: inverting input (VP); wide and short so that it runs in weak inversion with
+Vgs near 0.6 V: VP swings about 2.1 x the input about its DC, and with 40u/8u a 0.5 V input
+step at 3.0 V, 0 C left the tail MTG at 0.07 V, out of saturation (design note 14);
+640 um2 of gate for flicker, since this pair's noise reaches P halved} 340 100 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 320 120 0 1 {name=l81 lab=D5}
 C {devices/lab_pin.sym} 280 150 0 0 {name=l82 lab=VP}
 C {devices/lab_pin.sym} 320 180 0 1 {name=l83 lab=CSG}
 C {devices/lab_pin.sym} 320 150 0 1 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 150 0 0 {name=M6 l=8u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {M6 40u/8u: non-inverting input (VN), matched to M5} 640 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 150 0 0 {name=M6 l=4u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M6 160u/4u: non-inverting input (VN), matched to M5} 640 100 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 620 120 0 1 {name=l85 lab=X1}
 C {devices/lab_pin.sym} 580 150 0 0 {name=l86 lab=VN}
 C {devices/lab_pin.sym} 620 180 0 1 {name=l87 lab=CSG}

@@ -12,7 +12,7 @@ not listed again.
 
 Why not ngspice's own noise2 per-device totals: in ngspice 45 they read about
 1.6 times the integral of the device's own spectrum for the kit's rhigh units
-(docs/design-notes.md), while the total agrees.
+(doc/design-notes.md), while the total agrees.
 
 Usage: noise_top.py [RAWFILE [N [REGEX]]]   (exit 1 on a missing or garbled file)
 With REGEX it also prints 'share REGEX : VRMS', the rss of the listed devices

@@ -12,14 +12,14 @@ vdd vdd 0 {vdd}
 vref ref 0 {vdd/2}
 * the bias sink of kuscap_bias pulls 1 uA out of IB
 iib ib 0 1u
-xotra vdd 0 ib p n o ref kuscap_otra
+xotra vdd 0 ib p n o ref vp vp vn vn kuscap_otra
 xcs1 p ref cap_cmim w=57.7e-6 l=57.7e-6 m=1
 xcs2 p ref cap_cmim w=57.7e-6 l=57.7e-6 m=1
 xcs3 p ref cap_cmim w=57.7e-6 l=57.7e-6 m=1
 xcs4 p ref cap_cmim w=57.7e-6 l=57.7e-6 m=1
 rr2 o n 150e6 noisy=0
 iin 0 n dc 0 ac 1
-.nodeset v(p)={vdd/2} v(n)={vdd/2} v(o)={vdd/2} v(xotra.vp)={vdd/2} v(xotra.vn)={vdd/2}
+.nodeset v(p)={vdd/2} v(n)={vdd/2} v(o)={vdd/2} v(vp)={vdd/2} v(vn)={vdd/2}
 + v(xotra.x1)={vdd-0.8} v(xotra.d5)={vdd-0.94}
 .options itl1=1000 gminfactor=2
 .control

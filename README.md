@@ -41,7 +41,7 @@ The four techniques of the plan are in this cut: the OTRA's ground is the
 buffer's output (REF = OUT), so R1 carries no signal at DC; Rs is rppd while R1
 and R2 are rhigh; R2 is netlisted as its 25 units, a line, with CL sized on it;
 and the ports carry no quiescent current (charge amplifiers: Cf = 20 pF, P's DC
-path a pseudo-resistor, N's through R2). docs/design-notes.md says where the
+path a pseudo-resistor, N's through R2). doc/design-notes.md says where the
 cut departs from the plan and why (no guard well, RC in series with Cs, the
 body dummy CD, no pseudo-resistor on N).
 
@@ -133,4 +133,4 @@ The second review's cases (issue 4) are in doc/design_review.rst.
 - signoff/: the configuration, the locked limits (copy), the pending list.
 - tools/: the main-job script, the noise ranking (tools/noise_top.py, tested
   in tests/), the DR9 run.
-- docs/design-notes.md, doc/design_review.rst.
+- doc/design-notes.md, doc/design_review.rst.

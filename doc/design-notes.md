@@ -137,3 +137,79 @@ which xschem then put on a new net1.
 Fix: the label is back, and the unit reads 6.00 MOhm again (make dr4); how the
 floating net made the reading wrong was not traced. After an edit, grep the
 netlists for `net[0-9]`.
+
+## 13. The stop band came back above 3 kHz: the emulated capacitor fades
+
+What failed: the review's .ac of the whole chain to 10 MHz read -5.0 dB near
+40 kHz at tt (an ac run by hand to 10 MHz: -24.6 dB at 2 kHz, -28.5 dB at
+3.2 kHz, -15.5 dB at 10 kHz, -5.0 dB at 40 kHz, -32 dB at 1 MHz).
+Why: the impedance at CX, taken from a current injected at CX (run by hand),
+is 2.0 nF with 15 to 19 kOhm in series up to 2 kHz, resonates near 3.2 kHz and
+is inductive above (the N-port loop, O to R2 to N to the gain stage, crosses
+near 4 kHz, below RZ's 8 kHz zero); above about 20 kHz the OTRA cannot emulate
+at all: RC (2 MOhm) rolls Cs's current off above 4 kHz, so CX sees R1 into a
+quiet O, R1/(R1 + Rs') = 0.75 of the input, until the buffer's input
+capacitance (about 9 pF) takes over above 300 kHz.
+Tried (ac runs by hand, tt): RZ 12 MOhm (+1.9 dB at 158 kHz: worse), CC
+15 pF and 40 pF, a 0.6 to 2 uA gain-stage tail, a resistor of 2 to 10 MOhm in
+series with CFN (the best -8.1 dB, with the 2 kHz row falling to 18.4 dB), a
+real capacitor of 10 or 30 pF from CX to VREF (-4.6 and -4.0 dB: it resonates
+with the inductive CX; 114 pF would be needed at 20 kHz).
+Fix: a real pole after the buffer, the leaf kuscap_out: RO 1.5 MOhm rhigh from
+the buffer's output REF to OUT, CO 50 pF to VSS (2.1 kHz; 1.9 kHz with the
+5 pF load). REF, the buffer's feedback point and the OTRA's ground, stays
+before RO, so DC accuracy and the bootstrap are unchanged. Hand runs of the
+stop band (2 kHz to 10 MHz, smallest attenuation): 28.1 dB tt, 30.2 dB
+slow_cold, 24.9 dB fast_hot; RO 1 MOhm gave 21.5 dB and 0.75 MOhm 19.1 dB at
+fast_hot. Cost: in-band noise 7.84 to 8.08 uV at tt (signoff sim noise: RO's
+own 2.5 uV in rss), area 10 cap_cmim units (33,000 um2, may sit over the
+resistor array), no current. The output impedance is now RO: the next stage
+sees 1.5 MOhm with 50 pF on chip, which the datasheet states. The wideband
+noise (0.5 Hz to 10 MHz) falls from 216 uV to about 20 uV (hand runs). The
+resonance near 3.2 kHz (DR3's Re Y(CX) < 0 near 300 kHz) is still there; it
+no longer reaches OUT.
+
+## 14. Input steps starved the gain stage's tail
+
+What failed: at slow_cold a 0.5 V step down at IN took the gain stage's tail
+node CSG to 0.07 V (MTG out of saturation) and held it there while the input
+stayed low; a step up drove O to 0.03 V for about 0.5 ms (hand runs of a step
+deck).
+Why: VP follows (1 + (Cs + CD)/CFP) = 2.1 times the input about its DC, and
+the NMOS pair M5/M6 (40u/8u) needed 0.76 V of Vgs; the operating point at
+ss, 0 C also puts VP about 0.2 V below P (fA leakage against the
+pseudo-resistor's TOhm), which the step then takes from the headroom. O's
+clipping on a step up is the topology's: O must move R1/Rs' = 3 times the
+step.
+Tried: CFP = CFN = 40 pF halves the excess swing but raised the in-band noise
+from 8.0 to 9.3 uV at tt (the gain stage's noise reaches the ports as
+s·CF·vn); a 3u/1u pseudo-resistor moved VP - P at ss, 0 C from -0.2 V to
+-29 mV (abstol 1e-15 and 1e-16 agree) but the operating point then failed at
+slow_cold in two benches, and 2.5u, 3.5u and 4u alternated between solving
+and failing: kept 2u/1u.
+Fix: M5/M6 160u/4u (weak inversion, Vgs near 0.6 V, the same 640 um2 of gate
+for flicker): CSG's lowest point in the step at slow_cold rose from 0.07 to
+0.17 V (hand runs). The gain stage's tail nodeset in the bench fixtures moved
+to VDD/2 - 0.6 V with it.
+
+## 15. Ground ripple reached OUT through the R2 line's body
+
+What failed: the review measured VSS ripple at OUT at -30 dB at 50 Hz.
+Why: the rhigh bodies sit on VSS, while CD, which cancels the line's body
+current at P, returned to VREF: the two ports saw different grounds.
+Fix: CD returns to VSS, the node the line's body sees (in the layout, the same
+substrate). The ripple bench holds it (row ripple).
+
+## 16. THD at fast_hot: P's pseudo-resistor
+
+What failed: THD read -60.6 dB at fast_hot against -90.2 dB at tt (met, with
+a mechanism that could grow).
+Why: the P port's pseudo-resistor conducts 32 pA at 0.25 V at ff, 70 C, a
+nonlinear current straight into P that N, with no pseudo-resistor, does not
+cancel. Shown by hand, as a diagnostic on a copy of the netlist: with the four
+devices replaced by a linear 2.2 TOhm resistor, THD reads -90.9 dB at
+fast_hot; with three anti-parallel pairs in series instead of two, -73.7 dB.
+Not changed: a third pair weakens the DC path at ss, 0 C, where the operating
+point is already the hard case (notes 6 and 14), and -60.6 dB is 14.6 dB
+inside the row. The crossings run holds THD under the 30 mismatch samples at
+fast_hot.
