@@ -3,8 +3,12 @@
 #   make sim       the main job: the whole chain at tt, its table of figures
 #   make test      what CI runs: unit tests, then signoff run on each configuration
 #   make design    the design runs of the review's findings (DR1..DR9)
-# Steps not built yet (layout, drc, lvs, model, plots, sweeps) stop with a
-# message; signoff/pending lists them.
+#   make sweeps    outside CI: the crossings, the 300-sample offset (DR6) and THD
+#                  under mismatch at fast_hot; tables in build/sweeps/
+#   make layout    the core's Magic layout to build/layout/ (layout/layout.mk),
+#                  then make drc and make lvs
+# Steps not built yet (model, plots) stop with a message; signoff/pending
+# lists them.
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -16,7 +20,7 @@ PYTHON ?= python3
 NGSPICE := ngspice -b
 
 .PHONY: all netlist sim test unit signoff design dr1 dr2 dr3 dr4 dr9 \
-        layout drc lvs model plots sweeps clean
+        layout drc lvs model plots sweeps crossings offset300 thd_hot clean
 
 all: netlist
 
@@ -81,8 +85,40 @@ dr4: netlist | build/design
 dr9: netlist | build/design
 	tools/dr9_abstol.sh
 
+# ---- layout of the core (layout/layout.mk): make layout, drc, lvs ----
+include layout/layout.mk
+
+# ---- sweeps, outside CI (results recorded in the README) ----
+# Each block's shortest bench at the crossings of sweeps/crossings.toml (and the
+# three sign-off corners), mismatch off; each bench's table and values to build/sweeps/.
+CROSSING_BENCHES ?= ac ceq otra_loop buffer_loop port_p_loop port_n_loop startup step ripple noise thd
+sweeps: crossings offset300 thd_hot
+
+build/sweeps:
+	mkdir -p build/sweeps
+
+crossings: netlist | build/sweeps
+	@set -e; for b in $(CROSSING_BENCHES); do \
+	  echo "== crossings: $$b"; \
+	  signoff sim sweeps/crossings.toml $$b --samples 0 > build/sweeps/crossings_$$b.log 2>&1 \
+	    || { tail -5 build/sweeps/crossings_$$b.log; exit 1; }; \
+	  cp build/signoff/crossings.sim.$$b/spec/table.md build/sweeps/crossings_$$b.md; \
+	  cp build/signoff/crossings.sim.$$b/spec/values.csv build/sweeps/crossings_$$b.csv; \
+	  grep "^row" build/sweeps/crossings_$$b.log; done
+
+# DR6: the offset over 300 fixed-seed mismatch samples at tt
+offset300: netlist | build/sweeps
+	signoff sim signoff/kuscap.toml offset --corner tt --samples 300 > build/sweeps/offset300.log 2>&1
+	cp build/signoff/kuscap.sim.offset/spec/values.csv build/sweeps/offset300.csv
+	grep "^offset tt mismatch\|^row" build/sweeps/offset300.log
+
+# The review's R3: THD under the 30 fixed-seed mismatch samples at fast_hot
+thd_hot: netlist | build/sweeps
+	signoff sim signoff/kuscap.toml thd --corner fast_hot --samples 30 > build/sweeps/thd_hot.log 2>&1
+	grep "^thd fast_hot mismatch\|^row" build/sweeps/thd_hot.log
+
 # ---- steps not built yet: each is a row of signoff/pending ----
-layout drc lvs model plots sweeps:
+model plots:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

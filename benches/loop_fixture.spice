@@ -16,7 +16,7 @@ xbias vdd 0 ibias ib_otra ib_buf kuscap_bias
 xotra vdd 0 ib_otra p n o_drv out_ld vp_drv vp_ld vn_drv vn_ld kuscap_otra
 xnet cx o_ld n p vref 0 kuscap_net
 xbuf vdd 0 ib_buf cx out_ld out_drv kuscap_buf
-xout out_ld out 0 kuscap_out
+xout out_ld out vref 0 kuscap_out
 xrs in cx 0 kuscap_rs
 xcload out 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
 * starting guess for the operating point, as in benches/chain.spice

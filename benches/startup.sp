@@ -5,6 +5,9 @@
 * the operating point's OUT (not of the run's own last value), and state_err_mv and
 * idd_err_pct compare the final OUT, O and supply current with the operating point.
 * A run that never settles prints the run length (100 ms) as settle_ms.
+* port_err_mv is the largest of |V(VP) - V(P)| and |V(VN) - V(N)| at the operating point
+* and at the end of the ramp: the ports' outputs' offset from their inputs, which the
+* input's swing then adds to or takes from the gain stage's headroom.
 .include benches/chain.spice
 * vdd starts flat at its full value, so that op solves the working state; the ramp
 * from 0 V in 100 us is put in its place (alter) before the transient.
@@ -19,6 +22,12 @@ let m_vdd0 = v(vdd)
 let m_out0 = v(out)
 let m_o0 = v(xdut.o)
 let m_i0 = i(vdd)
+let m_pe0 = abs(v(xdut.xcore.vp) - v(xdut.xcore.p))
+let m_pe0n = abs(v(xdut.xcore.vn) - v(xdut.xcore.n))
+if m_pe0n > m_pe0
+  let m_pe0 = m_pe0n
+end
+set pe0 = "$&m_pe0"
 * the operating point must be the working state (OUT at mid-supply, O with it),
 * else the bench would compare the ramp with a wrong state: a failed operating
 * point becomes a transient one in ngspice and can land anywhere
@@ -42,6 +51,15 @@ let n = length(err)
 let m_efin = err[n-1]
 let m_ofin = abs(v(xdut.o)[n-1] - $o0)
 let m_ifin = mean(i(vdd)[n-51,n-1])
+let m_pep = abs(v(xdut.xcore.vp)[n-1] - v(xdut.xcore.p)[n-1])
+let m_pen = abs(v(xdut.xcore.vn)[n-1] - v(xdut.xcore.n)[n-1])
+let m_pe = $pe0
+if m_pep > m_pe
+  let m_pe = m_pep
+end
+if m_pen > m_pe
+  let m_pe = m_pen
+end
 let m_ts = 0.1
 if m_efin < 5e-3
   let m_ts = 0
@@ -53,5 +71,13 @@ let idderr = abs(m_ifin/$i0 - 1) * 100
 echo "settle_ms = $&settle"
 echo "state_err_mv = $&stateerr"
 echo "idd_err_pct = $&idderr"
+let porterr = m_pe * 1000
+let porterrop = $pe0 * 1000
+let porterrvp = m_pep * 1000
+let porterrvn = m_pen * 1000
+echo "port_err_op_mv = $&porterrop"
+echo "port_err_ramp_vp_mv = $&porterrvp"
+echo "port_err_ramp_vn_mv = $&porterrvn"
+echo "port_err_mv = $&porterr"
 .endc
 .end

@@ -12,7 +12,8 @@ sees R1 to a quiet O, 0.75 of the input, and the response came back to -5 dB nea
 bootstrapped ground keep their DC accuracy, and no signal current flows in RO at DC.} -400 -460 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -240 0 0 {name=p1 lab=REF}
 C {devices/iopin.sym} -400 -210 0 0 {name=p2 lab=OUT}
-C {devices/iopin.sym} -400 -180 0 0 {name=p3 lab=VSS}
+C {devices/iopin.sym} -400 -180 0 0 {name=p3 lab=VREF}
+C {devices/iopin.sym} -400 -150 0 0 {name=p4 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 0 -100 0 0 {name=RO w=0.5e-6 l=463.2e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 T {RO = rhigh 0.5u x 463.2u, 1.5 MOhm (a quarter of the array's 6 MOhm unit, 1.853 mm).
 Its in-band thermal noise, 0.5 to 250 Hz, is about 2.5 uV at 27 C, beside 7.8 uV for the chain;
@@ -22,8 +23,10 @@ and 1.5 MOhm of rppd would be 12 mm long. Body on VSS.} 40 -160 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 -130 0 1 {name=l1 lab=REF}
 C {devices/lab_pin.sym} 0 -70 0 1 {name=l2 lab=OUT}
 C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=CO model=cap_cmim w=57.7e-6 l=57.7e-6 m=10 spiceprefix=X}
-T {CO = 10 x cap_cmim 57.7u x 57.7u = 50 pF, OUT to VSS: with RO a pole at 2.1 kHz, 1.9 kHz with
+T {CO = 10 x cap_cmim 57.7u x 57.7u = 50 pF, OUT to VREF: with RO a pole at 2.1 kHz, 1.9 kHz with
 the 5 pF sampling capacitor beside it, so the pole hardly depends on the load; it costs
-0.03 dB at 160 Hz. Ten units of the kit's 5 pF cell, each inside the cell's size range.} 40 40 0 0 0.15 0.15 {}
+0.03 dB at 160 Hz. Returned to VREF, the filter's signal ground (Cs returns there too), not to
+VSS: on VSS it carried VSS ripple to OUT, 31.8 dB of rejection at 50 Hz at tt (ripple bench,
+design note 15). Ten units of the kit's 5 pF cell, each inside the cell's size range.} 40 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 70 0 1 {name=l3 lab=OUT}
-C {devices/lab_pin.sym} 0 130 0 1 {name=l4 lab=VSS}
+C {devices/lab_pin.sym} 0 130 0 1 {name=l4 lab=VREF}

@@ -20,6 +20,6 @@ xnet CX O N P VREF VSS kuscap_net
 xbias VDD VSS IBIAS IB_OTRA IB_BUF kuscap_bias
 xcore VDD VSS IB_OTRA VREF CX O REF kuscap_core
 xbuf VDD VSS IB_BUF CX REF REF kuscap_buf
-xout REF OUT VSS kuscap_out
+xout REF OUT VREF VSS kuscap_out
 xrs IN CX VSS kuscap_rs
 .ends kuscap

@@ -12,3 +12,4 @@
 .include build/xschem/kuscap_bias.spice
 .include build/xschem/kuscap_net.spice
 .include build/xschem/kuscap_rs.spice
+.include build/xschem/kuscap_out.spice
