@@ -49,7 +49,8 @@ unit:
 
 # signoff run, whole, on each configuration in signoff/ (the locked limits files
 # are included by them, not run alone); then the list of what is still open.
-signoff: netlist
+# kuscap_core.toml needs the drawn core (make layout) and its LVS reference.
+signoff: netlist layout build/layout/kuscap_core_ref.spice
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done
@@ -98,13 +99,15 @@ build/sweeps:
 	mkdir -p build/sweeps
 
 crossings: netlist | build/sweeps
-	@set -e; for b in $(CROSSING_BENCHES); do \
+	@bad=0; for b in $(CROSSING_BENCHES); do \
 	  echo "== crossings: $$b"; \
-	  signoff sim sweeps/crossings.toml $$b --samples 0 > build/sweeps/crossings_$$b.log 2>&1 \
-	    || { tail -5 build/sweeps/crossings_$$b.log; exit 1; }; \
-	  cp build/signoff/crossings.sim.$$b/spec/table.md build/sweeps/crossings_$$b.md; \
-	  cp build/signoff/crossings.sim.$$b/spec/values.csv build/sweeps/crossings_$$b.csv; \
-	  grep "^row" build/sweeps/crossings_$$b.log; done
+	  signoff sim sweeps/crossings.toml $$b --samples 0 > build/sweeps/crossings_$$b.log 2>&1; \
+	  cp build/signoff/crossings.sim.$$b/spec/table.md build/sweeps/crossings_$$b.md || bad=1; \
+	  cp build/signoff/crossings.sim.$$b/spec/values.csv build/sweeps/crossings_$$b.csv || bad=1; \
+	  grep "^row" build/sweeps/crossings_$$b.log; \
+	  if grep -q "not measured\|runs failed\|ERROR" build/sweeps/crossings_$$b.log; then bad=1; fi; \
+	done; \
+	if [ $$bad != 0 ]; then echo "crossings: a bench did not run at every corner (see build/sweeps/)"; exit 1; fi
 
 # DR6: the offset over 300 fixed-seed mismatch samples at tt
 offset300: netlist | build/sweeps

@@ -1,19 +1,6 @@
-* Kuscap bench fixture, included by every whole-chain deck.
-* What the chain sees in use: the bench supplies VDD (set by each deck, at {vdd}),
-* VREF at mid-supply and the 1 uA bias; the ECG source drives IN through a real
-* 10 kOhm source impedance (kit rppd), and OUT is loaded by the 5 pF sampling
-* capacitor of the next stage (kit cap_cmim). Each deck adds its own VDD source and
-* its own signal source vsrc from node src to ground.
-.include spice/kuscap.spice
-* mid-supply reference from the bench: follows VDD, also during a supply ramp
-evref vref 0 vdd 0 0.5
-* bench bias current into IBIAS, taken from VDD so that it counts in the supply current
-ibias vdd ibias dc 1u
-* 10 kOhm source impedance: rppd 1u x 38.4u (70 Ohm heads + 260 Ohm/sq)
-xrsrc src in 0 rppd w=1e-6 l=38.4e-6 m=1 b=0
-xdut vdd 0 ibias vref in cx out kuscap
-* 5 pF sampling capacitor of the next stage
-xcload out 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
+* Kuscap bench fixture with the core as schematic (kuscap_otra and kuscap_net inside
+* kuscap_core), included by every whole-chain deck of signoff/kuscap.toml.
+.include benches/fixture.spice
 * starting guess for the operating point: the working state has every signal node
 * near mid-supply, and the OTRA gain stage's gates sit a PMOS VSG below VDD;
 * without these guesses Newton fails and ngspice's fallback leaves a wrong state (design note 5)

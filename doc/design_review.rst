@@ -42,10 +42,12 @@ Each port is a local feedback amplifier. The plan broke the chain only at O and
 OUT, so an unstable or poorly damped port loop could hide behind a good margin
 at O.
 
-Where it stands: still open, listed in signoff/pending (``port_loops``). A
-return-ratio bench at VP and VN needs the port amplifiers' outputs breakable in
-the bench fixture. The loop benches now count Nyquist crossings, so an
-encirclement of -1 anywhere in the loop at O fails otra_pm.
+Where it stands: closed. The port amplifiers' outputs are ports of kuscap_otra
+(VPO, VNO) joined to what they drive (VP, VN) in kuscap_core, so the loop
+fixture cuts them apart; benches/port_p_loop.sp and benches/port_n_loop.sp take
+the return ratio there and kick the closed loop (design note 18). The project
+rows ``port_p_pm`` and ``port_n_pm`` (45 deg) read 66.6 and 55.2 deg at worst over
+the sign-off corners (signoff sim, schematic).
 
 Case 4: no cell covered the assembled core
 ------------------------------------------
@@ -55,7 +57,9 @@ in the top-level netlist, so a swapped P and N in a later layout would pass
 every leaf's LVS, and the joining wires' capacitance would be missing from the
 extracted reruns.
 
-Where it stands: spice/kuscap.spice has the cell ``kuscap_core`` (the OTRA with
-R1, R2, CL, Cs, RC and CD); Rs is the separate leaf kuscap_rs outside it. The
-core's layout, drawn as that one cell with its DRC, LVS and extracted reruns, is
-not built yet and is listed in signoff/pending (``layout_core``).
+Where it stands: the core is drawn as the one cell ``kuscap_core``
+(layout/kuscap_core.tcl), and signoff/kuscap_core.toml holds it to zero DRC
+errors, an LVS match against kuscap_core of spice/kuscap.spice with its leaves,
+and the corner row on the extracted core (signoff run: PASS). So P and N are
+joined inside the drawn core and checked there by LVS. The whole chain's other
+rows still run on the schematic core (signoff/pending, ``layout_core``).

@@ -7,7 +7,7 @@
 # value. This is a design run, not a sign-off: only `signoff run` signs off.
 set -u
 cd "$(dirname "$0")/.."
-benches=${*:-ac noise thd offset supply ceq otra_loop buffer_loop startup}
+benches=${*:-ac noise thd offset supply ceq otra_loop buffer_loop port_p_loop port_n_loop startup step ripple}
 mkdir -p build/sim
 rm -f build/sim/*.log build/sim/table.md
 printf '%s\n' $benches | xargs -P 4 -I{} sh -c \

@@ -1,0 +1,45 @@
+* Kuscap ac analysis, included by benches/ac.sp (schematic core) and benches/ac_core.sp
+* (extracted core) after their fixture; what it prints is described in benches/ac.sp.
+vdd vdd 0 {vdd}
+vsrc src 0 dc {vdd/2} ac 1
+.control
+set num_threads=1
+ac dec 50 0.5 1e7
+let m_fc = -1
+let m_l10 = 1000
+let m_a2k = -1000
+let m_stopgrid = -1000
+meas ac m_fc when vdb(out)=-3.0103 fall=1
+meas ac m_l10 find vdb(out) at=10
+meas ac m_a2k find vdb(out) at=2000
+meas ac m_stopgrid max vdb(out) from=2000 to=1e7
+if m_fc < 0
+  echo "ERROR: ac: no -3 dB crossing found"
+  quit 1
+end
+if m_l10 > 999
+  echo "ERROR: ac: no value at 10 Hz"
+  quit 1
+end
+if m_a2k < -999
+  echo "ERROR: ac: no value at 2 kHz"
+  quit 1
+end
+if m_stopgrid < -999
+  echo "ERROR: ac: no stop-band maximum from 2 kHz to 10 MHz"
+  quit 1
+end
+let loss10 = -m_l10
+let att2k = -m_a2k
+echo "corner_hz = $&m_fc"
+echo "loss_10hz_db = $&loss10"
+echo "atten_2k_db = $&att2k"
+* the max runs over the sweep's own points from 2 kHz up (the first is above 2 kHz):
+* the interpolated 2 kHz value closes the band at its lower edge
+if m_a2k > m_stopgrid
+  let m_stopgrid = m_a2k
+end
+let stopdb = -m_stopgrid
+echo "stop_db = $&stopdb"
+.endc
+.end

@@ -1,0 +1,46 @@
+# Layout of kuscap_core (the OTRA and its network), included by the Makefile.
+#   make layout   Magic draws build/layout/kuscap_core.{mag,gds}, then the GDS fix-up
+#   make drc      signoff run signoff/kuscap_core.toml --only drc: zero errors in the kit's decks
+#   make lvs      signoff extract: Magic extraction + netgen against the drawn devices
+#   make layout-png   the picture layout/kuscap_core.png (committed)
+
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+LAYOUT_TCL := layout/kuscap_core.tcl layout/res_array.tcl layout/cap_array.tcl layout/otra.tcl
+
+.PHONY: layout drc lvs layout-png
+
+layout: build/layout/kuscap_core.gds
+
+build/layout/kuscap_core.gds: $(LAYOUT_TCL) layout/gds_fix.py
+	@mkdir -p build/layout
+	rm -f build/layout/kuscap_core.raw.gds
+	$(MAGIC) layout/kuscap_core.tcl < /dev/null > build/layout/magic.log 2>&1 || true
+	@grep "^kuscap_core: bbox" build/layout/magic.log && test -s build/layout/kuscap_core.raw.gds \
+	  || { tail -n 20 build/layout/magic.log; echo "layout: magic stopped early"; exit 1; }
+	$(KLAYOUT_PY) layout/gds_fix.py build/layout/kuscap_core.raw.gds $@ kuscap_core
+
+# DRC is signoff's own check (the kit's KLayout decks), run alone
+drc: build/layout/kuscap_core.gds build/layout/kuscap_core_ref.spice
+	signoff run signoff/kuscap_core.toml --only drc
+
+# The reference: spice/kuscap.spice's kuscap_core over its leaves' netlists, without the
+# wire loads (cparasitic) that the drawn wires replace.
+build/layout/kuscap_core_ref.spice: spice/kuscap.spice build/xschem/kuscap_otra.spice build/xschem/kuscap_net.spice
+	@mkdir -p build/layout
+	{ sed -n '/^\.subckt kuscap_core /,/^\.ends/p' spice/kuscap.spice; \
+	  grep -hv cparasitic build/xschem/kuscap_otra.spice build/xschem/kuscap_net.spice; } > $@
+	@grep -q "^xotra" $@ || { echo "lvs: no kuscap_core in spice/kuscap.spice"; exit 1; }
+
+build/layout/kuscap_core_lvs.toml:
+	@mkdir -p build/layout
+	printf '%s\n' 'kind = "analog"' 'kit = "ihp-sg13g2"' '[library]' 'cells = ["kuscap_core"]' \
+	  '[[cell]]' 'name = "kuscap_core"' 'layout = "build/layout/kuscap_core.gds"' \
+	  'schematic = "build/layout/kuscap_core_ref.spice"' > $@
+
+lvs: build/layout/kuscap_core.gds build/layout/kuscap_core_ref.spice build/layout/kuscap_core_lvs.toml
+	signoff extract build/layout/kuscap_core_lvs.toml kuscap_core
+
+layout-png: build/layout/kuscap_core.gds
+	$(KLAYOUT_PY) layout/plot_layout.py $< layout/kuscap_core.png

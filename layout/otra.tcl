@@ -1,0 +1,160 @@
+# The OTRA's transistors in kuscap_core, right of the loose MIMs. Sourced by kuscap_core.tcl
+# (needs rect, sq, via1, via2, stack); sets otra_trunk_x, otra_trunk_y for the top channel.
+#
+# Devices: the kit's Magic generators sg13_hv_pmos/nmos, sizes as cells/kuscap_otra.sch
+#   (w is per finger), each in its own guard ring: n+ in the PMOS's own n-well (its bulk
+#   net), p+ on the substrate (VSS) for NMOS. Gate contacts (Metal1) on top and bottom; the top one is used.
+# Floorplan: four rows, each split about a vertical channel at x = otra_xc; the P port's
+#   devices left, the N port's right, drawn alike and mirrored, so P and N (and VP, VN) see
+#   the same wiring. Devices are listed from the channel outward; columns (source/drain) and
+#   fingers likewise.
+# Matching:
+#   M1/M2 (each port): 8 units of 2 fingers sharing a drain, A B B A B A A B outward:
+#     common centroid, and each device has one end of the row.
+#   M3/M4 (each port): 4 single fingers A B B A around common sources.
+#   M5/M6: the same A B B A B A A B in each half, mirrored: common centroid over 16 units;
+#     a dummy finger (gate and both sides on CSG: shorted) at each end of each half.
+#   M7/M8, MTP/MTN, MB0/MB1: mirror images about the channel, next to it.
+# Wiring (explicit straps): each gate contact rises on Metal2 to its net's Metal3 track
+#   above the row; each source/drain strip and guard ring drops on Metal2 to its net's
+#   track below; one track per net and row, ending on the net's Metal2 trunk in the channel.
+
+set pc_add 0.38          ;# column pitch = l + 0.38 (generator: contact and gate spacing)
+set dev_gap 3.0          ;# between device footprints (n-wells of different nets)
+set trk_p 0.8            ;# Metal3 track pitch
+set trunk_p 1.2          ;# Metal2 trunk pitch in the channel
+set otra_xc 440.0
+set otra_top 321.0
+# channel order: P side's nets, shared ones, N side's mirrored
+set trunk_nets {D1P CSP VP P PM D5 VDD IB_OTRA NB REF CSG VSS O X1 N VN CSN D1N}
+set k 0
+set nt [llength $trunk_nets]
+foreach net $trunk_nets {
+    set otra_trunk_x($net) [expr {$otra_xc + ($k - ($nt - 1) / 2.0) * $trunk_p}]
+    incr k
+}
+set chan_half [expr {$nt * $trunk_p / 2.0 + 1.0}]
+
+# Pattern of 2-finger units (A/B) as columns and gates; dum: gate net of one dummy finger
+# at each end (both its sides on the source), or "".
+proc pairs {pat s dA gA dB gB {dum ""}} {
+    set cols [list $s]; set gates {}
+    if {$dum ne ""} { lappend cols $s; lappend gates $dum }
+    foreach u [split $pat ""] {
+        if {$u eq "A"} { lappend cols $dA $s; lappend gates $gA $gA } else { lappend cols $dB $s; lappend gates $gB $gB }
+    }
+    if {$dum ne ""} { lappend cols $s; lappend gates $dum }
+    list $cols $gates
+}
+# Device spec: name type(p/n) w l bulk cols gates (nf = number of gates)
+proc mosdev {name t w l bulk cols gates} { list $name $t $w $l $bulk $cols $gates }
+
+set pat ABBABAAB
+foreach s {P N} {
+    set pair($s) [mosdev M1${s}_M2$s p 10 8 CS$s {*}[pairs $pat CS$s D1$s REF V$s $s]]
+    set mir($s)  [mosdev M3${s}_M4$s n 8 20 VSS [list D1$s VSS V$s VSS D1$s] [list D1$s D1$s D1$s D1$s]]
+}
+set rows [list \
+  [list \
+    [list [mosdev M7 p 2 8 VDD {VDD D5} D5] [mosdev MTP p 5 4 VDD {VDD CSP VDD CSP VDD} {IB_OTRA IB_OTRA IB_OTRA IB_OTRA}] \
+          [mosdev MB0 p 5 4 VDD {VDD IB_OTRA} IB_OTRA] \
+          [mosdev MRAP p 2 1 PM {PM VP} VP] [mosdev MRBP p 2 1 VP {VP PM} PM] \
+          [mosdev MRCP p 2 1 P {P PM} PM] [mosdev MRDP p 2 1 PM {PM P} P]] \
+    [list [mosdev M8 p 2 8 VDD {VDD X1} D5] [mosdev MTN p 5 4 VDD {VDD CSN VDD CSN VDD} {IB_OTRA IB_OTRA IB_OTRA IB_OTRA}] \
+          [mosdev MB1 p 5 4 VDD {VDD NB} IB_OTRA] [mosdev M9 p 8 4 VDD {VDD O VDD} {X1 X1}]]] \
+  [list [list $pair(P)] [list $pair(N)]] \
+  [list [list $mir(P)] [list $mir(N)]] \
+  [list \
+    [list [mosdev M5_M6a n 10 4 VSS {*}[pairs $pat CSG D5 VP X1 VN CSG]] \
+          [mosdev MTG n 3 4 VSS {CSG VSS} NB] [mosdev MB2 n 5 4 VSS {VSS NB} NB]] \
+    [list [mosdev M5_M6b n 10 4 VSS {*}[pairs $pat CSG D5 VP X1 VN CSG]] \
+          [mosdev M10 n 7.5 4 VSS {VSS O} NB]]]]
+
+# Draw one device centred at (x, y), s = -1 (left of the channel) or +1; append its
+# terminals {net x y kind} to the caller's list (kind: g above, d below).
+proc otra_dev {spec x y s} {
+    global pc_add
+    upvar terms terms
+    lassign $spec name t w l bulk cols gates
+    set nf [llength $gates]
+    set pc [expr {$l + $pc_add}]
+    set gen [expr {$t eq "p" ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
+    set rx [expr {$nf * $pc / 2 + 0.51}]; set ry [expr {$w / 2.0 + 0.495}]   ;# guard ring's Metal1 centre line
+    box values 0 0 0 0
+    magic::gencell sg13g2::$gen $name w $w l $l nf $nf guard 1 conn_gates 0 viagate 0 doports 0
+    # centre it at (x, y): its bounding box (the ring's well or thick oxide) is symmetric
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    move to [expr {$x - ($x1 - $x0) / 2}]um [expr {$y - ($y1 - $y0) / 2}]um
+    select clear
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend terms [list [lindex $cols $k] [expr {$x + $s * ($k - $nf / 2.0) * $pc}] [expr {$y - $w / 2.0 + 0.2}] d]
+    }
+    # gate: a via on the top contact bar (Metal1 only), 0.22 over the active area
+    for {set f 0} {$f < $nf} {incr f} {
+        set xg [expr {$x + $s * ($f + 0.5 - $nf / 2.0) * $pc}]
+        set yg [expr {$y + $w / 2.0 + 0.22}]
+        rect m1 [expr {$xg - 0.145}] [expr {$yg - 0.105}] [expr {$xg + 0.145}] [expr {$yg + 0.105}]
+        sq via1 $xg $yg 0.2
+        rect m2 [expr {$xg - 0.1}] [expr {$yg - 0.15}] [expr {$xg + 0.1}] [expr {$yg + 0.1}]
+        lappend terms [list [lindex $gates $f] $xg $yg g]
+    }
+    # guard ring: a via on its outer lower corner
+    set bx [expr {$x + $s * ($rx + 0.1)}]; set by [expr {$y - $ry - 0.1}]
+    via1 $bx $by
+    lappend terms [list $bulk $bx $by d]
+}
+proc halfw {spec} { global pc_add; expr {[llength [lindex $spec 6]] * ([lindex $spec 3] + $pc_add) / 2 + 1.28} }
+
+set ycur $otra_top
+foreach row $rows {
+    # x of every device, then the nets above and below
+    set placed {}
+    set hz 0
+    foreach side {0 1} s {-1 1} {
+        set xe [expr {$otra_xc + $s * ($chan_half + 1.0)}]
+        foreach spec [lindex $row $side] {
+            set hwd [halfw $spec]
+            set x [expr {$xe + $s * $hwd}]
+            lappend placed [list $spec $x $s]
+            set xe [expr {$x + $s * ($hwd + $dev_gap)}]
+            set hz [expr {max($hz, [lindex $spec 2] / 2.0 + 1.3)}]
+        }
+    }
+    set above {}; set below {}
+    foreach p $placed {
+        lassign [lindex $p 0] name t w l bulk cols gates
+        foreach n $gates { if {$n ni $above} { lappend above $n } }
+        foreach n [concat $cols [list $bulk]] { if {$n ni $below} { lappend below $n } }
+    }
+    set y [expr {$ycur - $hz - 0.8 - [llength $above] * $trk_p}]
+    set terms {}
+    foreach p $placed { otra_dev [lindex $p 0] [lindex $p 1] $y [lindex $p 2] }
+    set k 0
+    foreach n $above { set ty($n,g) [expr {$y + $hz + 0.6 + $k * $trk_p}]; incr k }
+    set k 0
+    foreach n $below { set ty($n,d) [expr {$y - $hz - 0.6 - $k * $trk_p}]; incr k }
+    # stubs from the terminals to their tracks, then the tracks to the trunks
+    array unset tx
+    foreach tm $terms {
+        lassign $tm net x y0 kind
+        set yt $ty($net,$kind)
+        rect m2 [expr {$x - 0.1}] [expr {min($y0, $yt)}] [expr {$x + 0.1}] [expr {max($y0, $yt)}]
+        via2 $x $yt
+        lappend tx($net,$kind) $x
+    }
+    foreach key [array names tx] {
+        lassign [split $key ,] net kind
+        set xs $tx($key)
+        set yt $ty($key)
+        if {[info exists otra_trunk_x($net)]} {
+            lappend xs $otra_trunk_x($net)
+            via2 $otra_trunk_x($net) $yt
+            lappend otra_trunk_y($net) $yt
+        }
+        rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$yt - 0.2}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yt + 0.2}]
+    }
+    set ycur [expr {$y - $hz - 0.6 - [llength $below] * $trk_p - 2.0}]
+}
+set otra_bottom $ycur

@@ -156,12 +156,13 @@ series with CFN (the best -8.1 dB, with the 2 kHz row falling to 18.4 dB), a
 real capacitor of 10 or 30 pF from CX to VREF (-4.6 and -4.0 dB: it resonates
 with the inductive CX; 114 pF would be needed at 20 kHz).
 Fix: a real pole after the buffer, the leaf kuscap_out: RO 1.5 MOhm rhigh from
-the buffer's output REF to OUT, CO 50 pF to VSS (2.1 kHz; 1.9 kHz with the
-5 pF load). REF, the buffer's feedback point and the OTRA's ground, stays
+the buffer's output REF to OUT, CO 50 pF to VREF (2.1 kHz; 1.9 kHz with the
+5 pF load; first to VSS, which note 15 moved). REF, the buffer's feedback point and the OTRA's ground, stays
 before RO, so DC accuracy and the bootstrap are unchanged. Hand runs of the
 stop band (2 kHz to 10 MHz, smallest attenuation): 28.1 dB tt, 30.2 dB
-slow_cold, 24.9 dB fast_hot; RO 1 MOhm gave 21.5 dB and 0.75 MOhm 19.1 dB at
-fast_hot. Cost: in-band noise 7.84 to 8.08 uV at tt (signoff sim noise: RO's
+slow_cold, 24.9 dB fast_hot (the ac bench, which also takes the band's 2 kHz
+edge, reads 27.2, 29.2 and 24.2 dB: note 17); RO 1 MOhm gave 21.5 dB and
+0.75 MOhm 19.1 dB at fast_hot. Cost: in-band noise 7.84 to 8.08 uV at tt (signoff sim noise: RO's
 own 2.5 uV in rss), area 10 cap_cmim units (33,000 um2, may sit over the
 resistor array), no current. The output impedance is now RO: the next stage
 sees 1.5 MOhm with 50 pF on chip, which the datasheet states. The wideband
@@ -191,6 +192,14 @@ Fix: M5/M6 160u/4u (weak inversion, Vgs near 0.6 V, the same 640 um2 of gate
 for flicker): CSG's lowest point in the step at slow_cold rose from 0.07 to
 0.17 V (hand runs). The gain stage's tail nodeset in the bench fixtures moved
 to VDD/2 - 0.6 V with it.
+Still failing: the step bench (benches/step.sp, abstol 1e-15) reads 27.6 mV
+at slow_cold from the solved operating point, where VP sits 0.26 to 0.29 V
+below P (the figure moves with reltol, not with abstol), and 432 mV from the
+state after a supply ramp (signoff sim step). With the previous 40u/8u pair
+the same deck read 0.18 mV. The row step_tail stays listed after these three
+attempts; what would reach it is a DC path for VP that is both defined to a
+few mV and linear (note 16), or a gain stage whose input range takes 2.1
+times the input swing.
 
 ## 15. Ground ripple reached OUT through the R2 line's body
 
@@ -198,7 +207,12 @@ What failed: the review measured VSS ripple at OUT at -30 dB at 50 Hz.
 Why: the rhigh bodies sit on VSS, while CD, which cancels the line's body
 current at P, returned to VREF: the two ports saw different grounds.
 Fix: CD returns to VSS, the node the line's body sees (in the layout, the same
-substrate). The ripple bench holds it (row ripple).
+substrate). Then the ripple bench (benches/ripple.sp) read 31.8, 28.0 and
+37.5 dB at 50 Hz (tt, slow_cold, fast_hot): the new output capacitor CO
+(note 13) returned to VSS, and above RO's pole OUT follows VSS (the loss
+follows omega RO CO). CO now returns to VREF, the filter's signal ground:
+the row holds at every corner, 45.1 dB at worst (slow_cold) and 53.9 dB at best at 50 Hz (signoff sim ripple; the worst of VDD held
+to the bench ground and VDD riding on VSS).
 
 ## 16. THD at fast_hot: P's pseudo-resistor
 
@@ -213,3 +227,42 @@ Not changed: a third pair weakens the DC path at ss, 0 C, where the operating
 point is already the hard case (notes 6 and 14), and -60.6 dB is 14.6 dB
 inside the row. The crossings run holds THD under the 30 mismatch samples at
 fast_hot.
+
+## 17. The stop-band figure skipped the band's first point
+
+What failed: ac's first stop_db read about 0.6 dB too high.
+Why: `meas ... max from=2000` starts at the first sweep point above 2 kHz
+(2089 Hz at 50 points a decade), and the band's smallest attenuation is at its
+2 kHz edge.
+Fix: the interpolated 2 kHz value closes the band (benches/ac.sp).
+
+## 18. The Nyquist count misleads at a port amplifier's cut
+
+What failed: with VP cut, loop_tian counted one net encirclement and printed
+0 deg for a chain that settles; with VN cut on the planted fault
+tests/faults/cs_bypasses_rc.patch, which oscillates, it counted none and
+printed 56 deg (runs by hand at tt).
+Why: with a port's output cut, the rest of the OTRA loop can be unstable on
+its own, so the return ratio there is not that of a stable open loop, and
+the count alone says nothing.
+Fix: benches/loop_port.spice takes the same return ratio and also kicks the
+closed loop with 100 nA for 1 us in a transient: margins are printed only when
+the kick decays (to under a tenth within 300 us), else pm_deg = 0. On the
+planted fault both port benches print 0 deg; the circuit reads 55.2 deg at
+worst (N port).
+
+## 19. Layout: generator rings, head vias, a shared node, a false zero, MIM size
+
+What failed, drawing the core's passives (layout/): (a) with the rhigh
+generator's own guard ring, the pSD that is copied to EXTBlock covered the
+ring's contacts: 144 Rhi.d errors; (b) the generator's Via1 and Metal2 on each
+head gave M2.d minimum-area errors; (c) RZ and R2's first unit abut on O, so a
+strap joined them and no wire left the row for O: LVS found O without two
+resistor ends; (d) the first DRC script reported zero errors with no report
+written: KLayout resolves a relative report path against the GDS's folder and
+still exits 0; (e) Magic's cap_cmim generator clamps w and l to 30 um.
+Fix: (a) `guard 0` and a drawn p+ ring 1 um clear, with only the resistors'
+pSD copied; (b) `vias 0`; (c) a list of shared nodes that also leave the row
+(O, n17); (d) `make drc` now runs signoff's own DRC check
+(`signoff run signoff/kuscap_core.toml --only drc`) in place of that script; (e) the 57.7 um MIM units are painted directly (the kit's
+limit is MIM.g, 5625 um2 a device).
