@@ -266,3 +266,19 @@ pSD copied; (b) `vias 0`; (c) a list of shared nodes that also leave the row
 (O, n17); (d) `make drc` now runs signoff's own DRC check
 (`signoff run signoff/kuscap_core.toml --only drc`) in place of that script; (e) the 57.7 um MIM units are painted directly (the kit's
 limit is MIM.g, 5625 um2 a device).
+
+## 20. Layout of the OTRA: empty device cells, misplaced devices, split nets
+
+What failed, placing the OTRA's transistors (layout/otra.tcl): (a) Magic
+wrote empty device cells and DRC still passed: a Tcl proc named `units` in
+the script hid Magic's own `units` command, which the device generators call;
+(b) devices landed off their places and overlapped: where `magic::gencell`
+puts a device is not predictable; (c) LVS split PM and CSG into two nets each:
+their gate tracks and source/drain tracks were in one row with no trunk
+joining them; (d) an M5/M6 end dummy with its gate on VSS and both sides on CSG
+stayed in the extraction as an extra device.
+Fix: (a) the script's procs renamed; (b) each generated cell is selected, its
+bounding box read and the cell moved to its place; (c) a trunk for each of
+those nets; (d) the dummies' gates on CSG too, so that gate, source and drain
+share one net and LVS drops them (about 160 um2 of gate on the tail node,
+estimated as a pole near 7 MHz, not yet confirmed on the extracted chain).
