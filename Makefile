@@ -49,8 +49,8 @@ unit:
 
 # signoff run, whole, on each configuration in signoff/ (the locked limits files
 # are included by them, not run alone); then the list of what is still open.
-# kuscap_core.toml needs the drawn core (make layout) and its LVS reference.
-signoff: netlist layout build/layout/kuscap_core_ref.spice
+# Both configurations need the drawn core and its LVS reference (make layout).
+signoff: netlist layout
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done

@@ -5,7 +5,7 @@
 * near mid-supply, and the OTRA gain stage's gates sit a PMOS VSG below VDD;
 * without these guesses Newton fails and ngspice's fallback leaves a wrong state (design note 5)
 .nodeset v(cx)={vdd/2} v(out)={vdd/2} v(xdut.o)={vdd/2} v(xdut.xcore.p)={vdd/2}
-+ v(xdut.xcore.n)={vdd/2} v(xdut.xcore.vp)={vdd/2} v(xdut.xcore.vn)={vdd/2}
++ v(xdut.xcore.n)={vdd/2} v(xdut.vp)={vdd/2} v(xdut.vn)={vdd/2}
 + v(xdut.xcore.xotra.x1)={vdd-0.8} v(xdut.xcore.xotra.d5)={vdd-0.94} v(xdut.xcore.xotra.csp)={vdd/2+0.66}
 + v(xdut.xcore.xotra.csn)={vdd/2+0.66}
 + v(xdut.xcore.xotra.d1p)={vdd/2-0.84} v(xdut.xcore.xotra.d1n)={vdd/2-0.84} v(xdut.xcore.xotra.csg)={vdd/2-0.6}

@@ -1,5 +1,5 @@
-* Kuscap loop-bench fixture: the chain of benches/chain.spice, built from its leaves so
-* that one net can be cut by a probe. The including deck places the probe (vi, ii) and
+* Kuscap loop-bench fixture: the chain of benches/chain.spice, built from its blocks so
+* that one net can be cut by a probe (the core's split ports, spice/kuscap.spice). The including deck places the probe (vi, ii) and
 * names the two sides of its cut with these nodes:
 *   O_DRV, O_LD      the OTRA's output and the net O that R1, R2 and CL see
 *   OUT_DRV, OUT_LD  the buffer's output and the net REF that INN, the OTRA's REF
@@ -13,19 +13,16 @@ evref vref 0 vdd 0 0.5
 ibias vdd ibias dc 1u
 xrsrc src in 0 rppd w=1e-6 l=38.4e-6 m=1 b=0
 xbias vdd 0 ibias ib_otra ib_buf kuscap_bias
-xotra vdd 0 ib_otra p n o_drv out_ld vp_drv vp_ld vn_drv vn_ld kuscap_otra
-xnet cx o_ld n p vref 0 kuscap_net
+xcore vdd 0 ib_otra vref cx o_ld out_ld o_drv vp_drv vp_ld vn_drv vn_ld kuscap_core
 xbuf vdd 0 ib_buf cx out_ld out_drv kuscap_buf
 xout out_ld out vref 0 kuscap_out
 xrs in cx 0 kuscap_rs
 xcload out 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
-* starting guess for the operating point, as in benches/chain.spice
-.nodeset v(cx)={vdd/2} v(out_ld)={vdd/2} v(out_drv)={vdd/2} v(o_ld)={vdd/2} v(o_drv)={vdd/2}
-+ v(p)={vdd/2} v(n)={vdd/2} v(vp_ld)={vdd/2} v(vn_ld)={vdd/2}
-+ v(vp_drv)={vdd/2} v(vn_drv)={vdd/2} v(out)={vdd/2}
-+ v(xotra.x1)={vdd-0.8} v(xotra.d5)={vdd-0.94} v(xotra.csp)={vdd/2+0.66}
-+ v(xotra.csn)={vdd/2+0.66}
-+ v(xotra.d1p)={vdd/2-0.84} v(xotra.d1n)={vdd/2-0.84} v(xotra.csg)={vdd/2-0.6}
+* starting guess for the operating point, as in benches/chain.spice: one guess a net,
+* on the load side of each cut only (guesses on both sides of the 0 V probes made the
+* operating point fall back to gmin stepping, design note 21)
+.nodeset v(cx)={vdd/2} v(out)={vdd/2} v(out_ld)={vdd/2} v(o_ld)={vdd/2}
++ v(vp_ld)={vdd/2} v(vn_ld)={vdd/2} v(xcore.p)={vdd/2} v(xcore.n)={vdd/2}
 + v(xbuf.n1)={vdd/2-0.76} v(xbuf.n2)={vdd/2-1.08} v(xbuf.tail)={vdd/2+0.88}
 * Newton needs more iterations and gentler gmin steps than the defaults for the
 * pseudo-resistors' exponential law near zero bias (design note 5)

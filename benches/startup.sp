@@ -22,8 +22,8 @@ let m_vdd0 = v(vdd)
 let m_out0 = v(out)
 let m_o0 = v(xdut.o)
 let m_i0 = i(vdd)
-let m_pe0 = abs(v(xdut.xcore.vp) - v(xdut.xcore.p))
-let m_pe0n = abs(v(xdut.xcore.vn) - v(xdut.xcore.n))
+let m_pe0 = abs(v(xdut.vp) - v(xdut.xcore.p))
+let m_pe0n = abs(v(xdut.vn) - v(xdut.xcore.n))
 if m_pe0n > m_pe0
   let m_pe0 = m_pe0n
 end
@@ -51,8 +51,8 @@ let n = length(err)
 let m_efin = err[n-1]
 let m_ofin = abs(v(xdut.o)[n-1] - $o0)
 let m_ifin = mean(i(vdd)[n-51,n-1])
-let m_pep = abs(v(xdut.xcore.vp)[n-1] - v(xdut.xcore.p)[n-1])
-let m_pen = abs(v(xdut.xcore.vn)[n-1] - v(xdut.xcore.n)[n-1])
+let m_pep = abs(v(xdut.vp)[n-1] - v(xdut.xcore.p)[n-1])
+let m_pen = abs(v(xdut.vn)[n-1] - v(xdut.xcore.n)[n-1])
 let m_pe = $pe0
 if m_pep > m_pe
   let m_pe = m_pep

@@ -16,7 +16,7 @@ C {devices/iopin.sym} -400 -180 0 0 {name=p3 lab=VREF}
 C {devices/iopin.sym} -400 -150 0 0 {name=p4 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 0 -100 0 0 {name=RO w=0.5e-6 l=463.2e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 T {RO = rhigh 0.5u x 463.2u, 1.5 MOhm (a quarter of the array's 6 MOhm unit, 1.853 mm).
-Its in-band thermal noise, 0.5 to 250 Hz, is about 2.5 uV at 27 C, beside 7.8 uV for the chain;
+Its share of the output noise, 0.5 to 250 Hz, is 2.42 uV of 8.08 uV at tt (make dr2), the largest single one;
 1 MOhm held the stop band only to 21.5 dB at fast_hot, 1.5 MOhm to 25 dB (ac runs by hand).
 rhigh, not rppd: the pole's spread (rhigh +-25 %) moves the 160 Hz corner by under 1 %,
 and 1.5 MOhm of rppd would be 12 mm long. Body on VSS.} 40 -160 0 0 0.15 0.15 {}

@@ -1,6 +1,10 @@
 # kuscap_core layout: the OTRA (kuscap_otra) with its network (kuscap_net) as one cell:
 # R1, R2, RZ, RC; Cs, CFP, CFN, CC, CD, CL; the OTRA's transistors (otra.tcl).
-# Ports as spice/kuscap.spice's kuscap_core: VDD VSS IB_OTRA VREF CX O REF.
+# Ports as spice/kuscap.spice's kuscap_core: VDD VSS IB_OTRA VREF CX O REF OD VPO VP VNO VN.
+# Three nets are cut into two ports each, so the loop benches can break the loops; the level
+# above joins each pair: O (the network: R1, R2_1, CL) and OD (the OTRA's output: M9, M10, RZ),
+# pins on neighbouring spines; VP (CFP, MRAP/MRBP, M5's gate) and VPO (M2P, M4P drains), and
+# VN (CFN, M6's gate) and VNO (M2N, M4N drains), pins on neighbouring OTRA trunks.
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #        layout/kuscap_core.tcl      (from the project root; writes build/layout/)
 # Floorplan (um): resistor row at the origin, its channel below; a spine of Metal2 wires
@@ -56,8 +60,9 @@ proc port_label {net layer x0 y0 x1 y1} {
     select clear
 }
 # Spine: one vertical Metal2 wire a net, right of the resistor row.
-set spine_nets {O CX N P PCS XC n17 VREF VP VN VSS}
-set ports {CX O VREF VSS}          ;# on spines; VDD IB_OTRA REF on the OTRA's trunks
+set spine_nets {O OD CX N P PCS XC n17 VREF VP VN VSS}
+set ports {CX O OD VREF VSS}       ;# on spines; the rest on the OTRA's trunks
+set trunk_ports {VDD IB_OTRA REF VPO VP VNO VN}
 set hw(m3) 0.4; set hw(m4) 2.0; set hw(m5) 2.0; set hw(m6) 2.0; set hw(m7) 2.0
 proc hwire {net y layer x} {
     # horizontal wire on layer from x to the net's spine, and the stack down to it
@@ -69,9 +74,9 @@ proc hwire {net y layer x} {
 }
 
 # ---- resistor row ----
-set tapped {O n17}                        ;# nodes between abutting units that also leave the row
-set lanes {{n11 n12 n13 n14} O CX n17 N XC P PCS}
-set terms_out {O CX n17 N XC P PCS}
+set tapped {n17}                          ;# nodes between abutting units that also leave the row
+set lanes {{n11 n12 n13 n14} O OD CX n17 N XC P PCS}
+set terms_out {O OD CX n17 N XC P PCS}
 source $here/res_array.tcl
 
 set k 0
@@ -94,7 +99,7 @@ source $here/cap_array.tcl
 
 # ---- OTRA, top channel, spines, ports ----
 source $here/otra.tcl
-set top_nets {VSS O P N VP VN}                ;# nets of both the passives and the OTRA
+set top_nets {VSS OD P N VP VN}               ;# nets of both the passives and the OTRA
 set ytc0 [expr {max($ly - 12, $otra_top) + 2.0}]
 set k 0
 foreach net $top_nets {
@@ -125,9 +130,9 @@ foreach net $trunk_nets {
     set x $otra_trunk_x($net)
     set ys $otra_trunk_y($net)
     set y0 [tcl::mathfunc::min {*}$ys]; set y1 [tcl::mathfunc::max {*}$ys]
-    if {$net in {VDD IB_OTRA REF}} { set y1 $ytop }
+    if {$net in $trunk_ports} { set y1 $ytop }
     rect m2 [expr {$x - 0.3}] [expr {$y0 - 0.2}] [expr {$x + 0.3}] [expr {$y1 + 0.2}]
-    if {$net in {VDD IB_OTRA REF}} { port_label $net m2 [expr {$x - 0.3}] [expr {$y1 - 0.6}] [expr {$x + 0.3}] $y1 }
+    if {$net in $trunk_ports} { port_label $net m2 [expr {$x - 0.3}] [expr {$y1 - 0.6}] [expr {$x + 0.3}] $y1 }
 }
 port_label VSS m1 [expr {$gx0 + 0.05}] 100 [expr {$gx0 + 0.35}] 101
 

@@ -11,7 +11,8 @@ LAYOUT_TCL := layout/kuscap_core.tcl layout/res_array.tcl layout/cap_array.tcl l
 
 .PHONY: layout drc lvs layout-png
 
-layout: build/layout/kuscap_core.gds
+# the drawn core and the schematic it is matched against
+layout: build/layout/kuscap_core.gds build/layout/kuscap_core_ref.spice
 
 build/layout/kuscap_core.gds: $(LAYOUT_TCL) layout/gds_fix.py
 	@mkdir -p build/layout
@@ -22,25 +23,20 @@ build/layout/kuscap_core.gds: $(LAYOUT_TCL) layout/gds_fix.py
 	$(KLAYOUT_PY) layout/gds_fix.py build/layout/kuscap_core.raw.gds $@ kuscap_core
 
 # DRC is signoff's own check (the kit's KLayout decks), run alone
-drc: build/layout/kuscap_core.gds build/layout/kuscap_core_ref.spice
+drc: layout
 	signoff run signoff/kuscap_core.toml --only drc
 
 # The reference: spice/kuscap.spice's kuscap_core over its leaves' netlists, without the
-# wire loads (cparasitic) that the drawn wires replace.
+# estimated wire loads (cparasitic), which the drawn wires replace in the extraction.
 build/layout/kuscap_core_ref.spice: spice/kuscap.spice build/xschem/kuscap_otra.spice build/xschem/kuscap_net.spice
 	@mkdir -p build/layout
 	{ sed -n '/^\.subckt kuscap_core /,/^\.ends/p' spice/kuscap.spice; \
 	  grep -hv cparasitic build/xschem/kuscap_otra.spice build/xschem/kuscap_net.spice; } > $@
 	@grep -q "^xotra" $@ || { echo "lvs: no kuscap_core in spice/kuscap.spice"; exit 1; }
 
-build/layout/kuscap_core_lvs.toml:
-	@mkdir -p build/layout
-	printf '%s\n' 'kind = "analog"' 'kit = "ihp-sg13g2"' '[library]' 'cells = ["kuscap_core"]' \
-	  '[[cell]]' 'name = "kuscap_core"' 'layout = "build/layout/kuscap_core.gds"' \
-	  'schematic = "build/layout/kuscap_core_ref.spice"' > $@
-
-lvs: build/layout/kuscap_core.gds build/layout/kuscap_core_ref.spice build/layout/kuscap_core_lvs.toml
-	signoff extract build/layout/kuscap_core_lvs.toml kuscap_core
+# LVS alone: signoff's extraction and match (writes build/extracted/kuscap_core.spice)
+lvs: layout
+	signoff extract signoff/kuscap_core.toml kuscap_core
 
 layout-png: build/layout/kuscap_core.gds
 	$(KLAYOUT_PY) layout/plot_layout.py $< layout/kuscap_core.png

@@ -26,7 +26,7 @@ set trunk_p 1.2          ;# Metal2 trunk pitch in the channel
 set otra_xc 440.0
 set otra_top 321.0
 # channel order: P side's nets, shared ones, N side's mirrored
-set trunk_nets {D1P CSP VP P PM D5 VDD IB_OTRA NB REF CSG VSS O X1 N VN CSN D1N}
+set trunk_nets {D1P CSP VPO VP P PM D5 VDD IB_OTRA NB REF CSG VSS OD X1 N VN VNO CSN D1N}
 set k 0
 set nt [llength $trunk_nets]
 foreach net $trunk_nets {
@@ -51,8 +51,8 @@ proc mosdev {name t w l bulk cols gates} { list $name $t $w $l $bulk $cols $gate
 
 set pat ABBABAAB
 foreach s {P N} {
-    set pair($s) [mosdev M1${s}_M2$s p 10 8 CS$s {*}[pairs $pat CS$s D1$s REF V$s $s]]
-    set mir($s)  [mosdev M3${s}_M4$s n 8 20 VSS [list D1$s VSS V$s VSS D1$s] [list D1$s D1$s D1$s D1$s]]
+    set pair($s) [mosdev M1${s}_M2$s p 10 8 CS$s {*}[pairs $pat CS$s D1$s REF V${s}O $s]]
+    set mir($s)  [mosdev M3${s}_M4$s n 8 20 VSS [list D1$s VSS V${s}O VSS D1$s] [list D1$s D1$s D1$s D1$s]]
 }
 set rows [list \
   [list \
@@ -61,14 +61,14 @@ set rows [list \
           [mosdev MRAP p 2 1 PM {PM VP} VP] [mosdev MRBP p 2 1 VP {VP PM} PM] \
           [mosdev MRCP p 2 1 P {P PM} PM] [mosdev MRDP p 2 1 PM {PM P} P]] \
     [list [mosdev M8 p 2 8 VDD {VDD X1} D5] [mosdev MTN p 5 4 VDD {VDD CSN VDD CSN VDD} {IB_OTRA IB_OTRA IB_OTRA IB_OTRA}] \
-          [mosdev MB1 p 5 4 VDD {VDD NB} IB_OTRA] [mosdev M9 p 8 4 VDD {VDD O VDD} {X1 X1}]]] \
+          [mosdev MB1 p 5 4 VDD {VDD NB} IB_OTRA] [mosdev M9 p 8 4 VDD {VDD OD VDD} {X1 X1}]]] \
   [list [list $pair(P)] [list $pair(N)]] \
   [list [list $mir(P)] [list $mir(N)]] \
   [list \
     [list [mosdev M5_M6a n 10 4 VSS {*}[pairs $pat CSG D5 VP X1 VN CSG]] \
           [mosdev MTG n 3 4 VSS {CSG VSS} NB] [mosdev MB2 n 5 4 VSS {VSS NB} NB]] \
     [list [mosdev M5_M6b n 10 4 VSS {*}[pairs $pat CSG D5 VP X1 VN CSG]] \
-          [mosdev M10 n 7.5 4 VSS {VSS O} NB]]]]
+          [mosdev M10 n 7.5 4 VSS {VSS OD} NB]]]]
 
 # Draw one device centred at (x, y), s = -1 (left of the channel) or +1; append its
 # terminals {net x y kind} to the caller's list (kind: g above, d below).

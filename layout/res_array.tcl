@@ -23,7 +23,7 @@ set nd      2        ;# dummy segments at each end
 
 # Units in array order: name segments net_a net_b (a: bottom of the first segment,
 # b: bottom of the last). R2 unit i runs n(i-1) -> n(i), n0 = O, n25 = N.
-set units [list [list D $nd VSS VSS] [list RZ 4 XC O]]
+set units [list [list D $nd VSS VSS] [list RZ 4 XC OD]]   ;# RZ's O end is the OTRA's output, OD
 set r2 0
 for {set u 0} {$u < 29} {incr u} {
     if {$u in {11 13 15 17}} {

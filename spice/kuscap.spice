@@ -7,18 +7,19 @@
 * bootstrapped OTRA ground that keeps R1 free of signal at DC (architecture, choice 1).
 * REF drives OUT through the output pole kuscap_out (RO into CO, about 2 kHz), which holds
 * the stop band where the emulated capacitor fades (design note 13).
-* kuscap_core joins the OTRA with its network (R1, R2, CL, Cs with RC, the body dummy CD) as one core,
-* the cell that is later drawn as one layout.
-* The port amplifiers' outputs VPO and VNO are joined here to what they drive, VP and VN
-* (the loop benches build the core from its leaves and cut them apart).
-.subckt kuscap_core VDD VSS IB_OTRA VREF CX O REF
-xotra VDD VSS IB_OTRA P N O REF VP VP VN VN kuscap_otra
+* kuscap_core joins the OTRA with its network (R1, R2, CL, Cs with RC, the body dummy CD):
+* the cell drawn as one layout (layout/kuscap_core.tcl). Three of its nets are in two
+* pieces, each piece a port, and kuscap joins them: O (the network's side) and OD (the
+* OTRA's output), VP and VPO, VN and VNO (what each port amplifier drives, and its
+* output). The loop benches cut them apart there, on the schematic or the extracted core.
+.subckt kuscap_core VDD VSS IB_OTRA VREF CX O REF OD VPO VP VNO VN
+xotra VDD VSS IB_OTRA P N OD REF VPO VP VNO VN kuscap_otra
 xnet CX O N P VREF VSS kuscap_net
 .ends kuscap_core
 
 .subckt kuscap VDD VSS IBIAS VREF IN CX OUT
 xbias VDD VSS IBIAS IB_OTRA IB_BUF kuscap_bias
-xcore VDD VSS IB_OTRA VREF CX O REF kuscap_core
+xcore VDD VSS IB_OTRA VREF CX O REF O VP VP VN VN kuscap_core
 xbuf VDD VSS IB_BUF CX REF REF kuscap_buf
 xout REF OUT VREF VSS kuscap_out
 xrs IN CX VSS kuscap_rs

@@ -40,7 +40,8 @@ schematics in cells/, each device's size with its reason beside it. All MOS
 are sg13_hv; their junction areas and perimeters are left at 0, which the kit's
 models take as "compute them from w and ng" (a kit fact from the project's
 tool notes, not checked here); the estimated wire loads are the kit's
-cparasitic on P, N, O, CX and the OTRA's inner nodes, until the layout exists.
+cparasitic on P, N, O, CX and the OTRA's inner nodes, as long as the whole
+chain's rows run on the schematic core (see Sign-off).
 
 The four techniques of the plan are in this cut: the OTRA's ground is the
 buffer's output (REF = OUT), so R1 carries no signal at DC; Rs is rppd while R1
@@ -98,10 +99,13 @@ largest step handled without starving the gain stage is not yet established:
 a 0.5 V step from the solved operating point at slow_cold takes the tail node to
 27.6 mV (row step_tail, listed).
 
-One planted fault runs with every sign-off: tests/faults/cs_bypasses_rc.patch
-wires Cs past RC, and otra_pm must fail on it (it reads 0 deg: the loop
-encircles -1). The model rows, the planted layout and model faults, the
-corner-measurement script and the datasheet are not built yet; they stand in
+Two planted faults run with every sign-off. tests/faults/cs_bypasses_rc.patch
+wires Cs past RC in the schematic and in the layout alike, and otra_pm must
+fail on it (it reads 0 deg: the loop encircles -1).
+tests/faults/layout_cf_tops_swapped.patch exchanges CFP's and CFN's top-plate
+straps in the layout script, and LVS of kuscap_core must fail on it. The model
+rows, the model's planted fault, the corner-measurement script and the
+datasheet are not built yet; they stand in
 signoff/pending with their reasons, as do the unmet rows and the open review
 findings below.
 
@@ -143,9 +147,12 @@ pending list; signoff/kuscap_core.toml (kind analog, the drawn core with the
 locked kuscap_core.limits.toml: DRC, LVS, extraction and the corner row on the
 extracted core) reads SIGNOFF PASS. The .limits.toml files are unchanged copies
 of the lock. In kuscap.toml the core is still its two schematic leaves with
-estimated wire loads: the loop benches cut O, VP and VN inside the core, which
-the flat extracted netlist does not allow until those cuts are brought out as
-the drawn core's ports (listed as layout_core).
+estimated wire loads. The core's cut nets (O and OD, VP and VPO, VN and VNO)
+are ports of the drawn core, joined in spice/kuscap.spice, so the loop benches
+can cut the extracted core too; but there the OTRA loop's return ratio at O
+starts at +92 deg at 1 Hz where the schematic's starts at -93 deg (not traced
+yet), and each transient corner takes 4 to 5 minutes (design note 21; listed
+as layout_core).
 
 ## Two commands
 
@@ -166,14 +173,16 @@ Outside CI: `make sweeps` (crossings, offset300, thd_hot). Steps not built yet
 
 layout/kuscap_core.tcl draws kuscap_core in Magic (with res_array.tcl,
 cap_array.tcl and otra.tcl), writes build/layout/kuscap_core.gds and adds the
-layers Magic leaves out of rhigh (layout/gds_fix.py). 592.8 x 341.0 um
-(202,200 um², from signoff's figure kuscap_core.area_um2), against the plan's
+layers Magic leaves out of rhigh (layout/gds_fix.py). 594.4 x 341.9 um
+(203,250 um², from signoff's figure kuscap_core.area_um2), against the plan's
 0.1 mm². The 29 resistor units are one row of 0.5 um rhigh segments (six
 308.85 um segments a unit), R1's four units at the centroid, R2's 25 mirrored
 about it, shorted dummies and a p+ ring on VSS at the ends; Cs, CFP and CFN are
 57.7 um MIM units in mirrored columns (N S P | P S N) with dummy strips tied to
 VSS; the OTRA's pairs are common-centroid rows (A B B A B A A B), the P and N
-ports drawn alike and mirrored. signoff run signoff/kuscap_core.toml: DRC 0
+ports drawn alike and mirrored. Its ports, labelled on metal at the top edge,
+are VDD VSS IB_OTRA VREF CX O REF OD VPO VP VNO VN, each pair of a cut net side by
+side for the level above to strap. signoff run signoff/kuscap_core.toml: DRC 0
 errors (the kit's KLayout decks), LVS match, extraction (capacitance only).
 
 ![kuscap_core layout](layout/kuscap_core.png)

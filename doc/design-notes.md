@@ -282,3 +282,32 @@ bounding box read and the cell moved to its place; (c) a trunk for each of
 those nets; (d) the dummies' gates on CSG too, so that gate, source and drain
 share one net and LVS drops them (about 160 um2 of gate on the tail node,
 estimated as a pole near 7 MHz, not yet confirmed on the extracted chain).
+
+## 21. Every row on the extracted core: not yet
+
+What was tried: the core's three cut nets became pairs of ports of the drawn
+core (O and OD, VP and VPO, VN and VNO, joined in spice/kuscap.spice), and
+kuscap_core was listed in signoff/kuscap.toml with its layout, so that every
+row would run on the extracted core (signoff sim of each bench, by hand).
+What failed: (a) every loop bench's operating point fell back to gmin
+stepping on the extracted core (three to six failed stepping stages in each
+run's log); in that state otra_loop found no unity crossing at slow_cold, and
+the port kick started from a drifting state (VP moved 0.24 V over 300 us with
+no kick), so it printed 0 deg. The loop fixture guessed the nets on both sides
+of each 0 V probe. (b) With the operating point solved (next paragraph), the
+extracted core's return ratio at O at tt starts at +92 deg and 90 dB at 1 Hz,
+where the schematic's starts at -93 deg and 120 dB, and the crossing count
+reads -1. Not traced yet; the closed-loop rows read on the extracted core as on
+the schematic (corner 153.8 against 153.0 Hz at tt, Ceq 2.0145 nF). (c) Each
+transient corner on the extracted core took 4 to 5 minutes (startup, port
+loops) against seconds on the schematic. The extracted core has 97 MOS (one
+for each finger), 184 resistor segments and 1519 capacitors.
+Fix so far: the loop fixture guesses one net each, on the load side of each
+cut, and P and N; every loop run now solves its operating point with no
+fallback, on the schematic (signoff sim of the four loop benches) and, for
+otra_loop at tt, on the extracted core. The chain's fixture keeps its guesses of
+the OTRA's inner nets (under their extracted names in benches/chain_core.spice):
+with only the nets that both netlists share, startup's operating point failed
+at slow_cold. kuscap.toml stays on the schematic
+core with its estimated wire loads until (b) is understood and (c) fits CI;
+the locked corner row runs on the extracted core (signoff/kuscap_core.toml).
