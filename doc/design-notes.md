@@ -311,3 +311,14 @@ with only the nets that both netlists share, startup's operating point failed
 at slow_cold. kuscap.toml stays on the schematic
 core with its estimated wire loads until (b) is understood and (c) fits CI;
 the locked corner row runs on the extracted core (signoff/kuscap_core.toml).
+
+## 22. The planted layout fault had to be a wiring slip
+
+What failed: the first slips considered for the planted layout fault, one R1
+unit moved to another place in the resistor row, and the A/B fingers of one
+half of the M5/M6 pair exchanged, would pass: LVS compares connections, not
+places, so a broken common centroid matches the schematic.
+Fix: the planted fault is a wiring slip (tests/faults/layout_cf_tops_swapped.patch,
+CFP's and CFN's top plates exchanged), which LVS catches; the array's matching
+is held by the script's placement tables, read in review, and by the extracted
+rows, not by LVS.
