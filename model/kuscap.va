@@ -1,0 +1,97 @@
+// Kuscap chip-level behavioural model (Verilog-A, continuous time only).
+//
+// Drops into a chip-level ngspice deck in place of the transistor subcircuit kuscap
+// (spice/kuscap.spice), same ports in the same order: VDD VSS IBIAS VREF IN CX OUT.
+// Compiled with OpenVAF (make model, model/model.mk) to build/model/kuscap.osdi and
+// instanced as an N element whose .model card is of type kuscap.
+//
+// Every voltage is referred to VREF, the filter's signal ground.
+//
+//   IN --[rs]-- CX --+--[rf]-- CE --||ceq-- VREF    the emulated capacitor and its fade
+//                    +--[1/gp]------------- VREF    its loss
+//                    +--||cpar------------- VREF    the capacitance at CX that does not fade
+//                    +--(inw, infl)-------- VREF    the core's noise current
+//   REF = CX + vos (the buffer, an internal node)
+//   REF --[ro]-- OUT --||co-- VREF                  the output pole
+//   VDD --(idd)-- VSS                               the supply current
+//   IBIAS --[rib]--(vib)-- VSS                      the bias input, where a diode would sit
+//
+// Parameters, their units, and the block run that sets each one (the fitting bench sets
+// them per corner; the defaults are typical, tt):
+//   rs    [Ohm]      series resistor IN to CX: the kuscap_rs cell alone at the corner
+//                    (its three rppd segments), typ 487 kOhm; with its thermal noise 4kT/rs
+//   ceq   [F]        emulated capacitance at CX: the ceq bench's run (Im Y(CX) at 50 Hz on
+//                    kuscap_core with the buffer), typ 2.0 nF
+//   rf    [Ohm]      resistance in series with ceq, the fade of the emulated capacitor above
+//                    a few kHz: the ac run of Y(CX) (where Re Z(CX) flattens), typ 15.9 kOhm
+//                    (1/(2 pi rf ceq) = 5 kHz)
+//   gp    [S]        loss conductance CX to VREF: Re Y(CX) at low frequency from the same
+//                    ac run, typ 1 nS
+//   cpar  [F]        capacitance at CX that does not fade (wire, Rs's body, the buffer's
+//                    input): Im Y(CX) above the fade in the same ac run, typ 50 fF
+//   inw   [A^2/Hz]   white part of the core's noise current at CX into VREF: the noise
+//                    run of the core (current noise at CX, above the flicker corner),
+//                    typ 1.3e-24 (1.1 pA/rtHz)
+//   infl  [A^2/Hz]   flicker part of the same noise current, its density at 1 Hz, slope 1/f:
+//                    the same noise run at low frequency, typ 6.5e-24 (flicker corner
+//                    about 5 Hz). Named infl because inf is a reserved word of Verilog-A.
+//                    The defaults give about 7.6 uV of the noise bench's 8.08 uV
+//                    (0.5 to 250 Hz at tt), the rest being rs and ro.
+//   vos   [V]        the buffer's offset as seen at OUT: the offset bench (out_mv at the
+//                    corner), typ 0 V
+//   ro    [Ohm]      output pole's resistor REF to OUT: the kuscap_out cell alone (RO),
+//                    typ 1.5 MOhm; with its thermal noise 4kT/ro
+//   co    [F]        output pole's capacitor OUT to VREF: the kuscap_out cell alone (CO),
+//                    typ 50 pF
+//   idd   [A]        supply current VDD to VSS, the bench's 1 uA bias not included: the
+//                    supply bench (idd_ua less the 1 uA), typ 25 uA
+//   vib   [V]        IBIAS to VSS voltage where the line through the bias input's operating
+//                    point crosses zero current: the kuscap_bias cell alone at 1 uA and
+//                    at a second current (V(IBIAS) and its slope), typ 0.6 V
+//   rib   [Ohm]      small-signal resistance IBIAS to VSS at 1 uA: the same run, typ 100 kOhm
+//
+// rf, rs, ro and rib divide: each must be above zero (the ranges below say so). Noise
+// comes from rs, ro and the core's noise current only; rf and gp are fitted elements
+// and are silent.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module kuscap(VDD, VSS, IBIAS, VREF, IN, CX, OUT);
+    inout VDD, VSS, IBIAS, VREF, IN, CX, OUT;
+    electrical VDD, VSS, IBIAS, VREF, IN, CX, OUT;
+    electrical CE, REF;    // internal: the emulated capacitor's plate, the buffer's output
+
+    parameter real rs   = 487e3  from (0:inf);
+    parameter real ceq  = 2.0e-9 from (0:inf);
+    parameter real rf   = 15.9e3 from (0:inf);
+    parameter real gp   = 1e-9   from [0:inf);
+    parameter real cpar = 50e-15 from [0:inf);
+    parameter real inw  = 1.3e-24 from [0:inf);
+    parameter real infl = 6.5e-24 from [0:inf);
+    parameter real vos  = 0.0;
+    parameter real ro   = 1.5e6  from (0:inf);
+    parameter real co   = 50e-12 from [0:inf);
+    parameter real idd  = 25e-6  from [0:inf);
+    parameter real vib  = 0.6;
+    parameter real rib  = 100e3  from (0:inf);
+
+    analog begin
+        // Rs, IN to CX, with its thermal noise
+        I(IN, CX)    <+ V(IN, CX) / rs + white_noise(4 * `P_K * $temperature / rs, "rs");
+        // the emulated capacitor: ceq behind its fade resistor rf
+        I(CX, CE)    <+ V(CX, CE) / rf;
+        I(CE, VREF)  <+ ceq * ddt(V(CE, VREF));
+        // its loss, the capacitance that does not fade, and the core's noise
+        I(CX, VREF)  <+ gp * V(CX, VREF) + cpar * ddt(V(CX, VREF));
+        I(CX, VREF)  <+ white_noise(inw, "core_white") + flicker_noise(infl, 1, "core_flicker");
+        // the buffer: REF follows CX, with its offset
+        V(REF, VREF) <+ V(CX, VREF) + vos;
+        // the output pole, RO with its thermal noise into CO
+        I(REF, OUT)  <+ V(REF, OUT) / ro + white_noise(4 * `P_K * $temperature / ro, "ro");
+        I(OUT, VREF) <+ co * ddt(V(OUT, VREF));
+        // supply and bias input
+        I(VDD, VSS)  <+ idd;
+        I(IBIAS, VSS) <+ (V(IBIAS, VSS) - vib) / rib;
+    end
+endmodule
