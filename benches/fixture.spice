@@ -1,6 +1,6 @@
 * Kuscap bench fixture: the chain as the benches use it. Included by benches/chain.spice
-* (the schematic core, with its operating-point guesses) and by benches/chain_core.spice
-* (the extracted core).
+* (the extracted core, with its operating-point guesses) and by
+* benches/design/chain_schematic.spice (the schematic core, for the design runs).
 * What the chain sees in use: the bench supplies VDD (set by each deck, at {vdd}),
 * VREF at mid-supply and the 1 uA bias; the ECG source drives IN through a real
 * 10 kOhm source impedance (kit rppd), and OUT is loaded by the 5 pF sampling

@@ -1,10 +1,11 @@
-* Kuscap loop analysis for the port-amplifier loops, included by port_p_loop and
+* Kuscap loop analysis with a closed-loop kick, included by otra_loop, port_p_loop and
 * port_n_loop after they place the probe: vi (0 V, in series in the cut, driver side
 * to load side), ii (into the load side, with a PWL that this file sets) and the load
 * side aliased as CUT by a 0 V source. The return ratio T is Tian's, as in
 * benches/loop_tian.spice; the margins are read differently:
-* With a port's output cut, the rest of the OTRA loop can be unstable on its own, so T
-* need not be the return ratio of a stable open loop, and then the Nyquist count alone
+* With a port's output cut, the rest of the OTRA loop can be unstable on its own, and with
+* O cut on the extracted core the count reads -1 for a chain that settles (design notes
+* 18 and 23), so T need not be the return ratio of a stable open loop, and then the Nyquist count alone
 * says nothing (a nonzero count may be what a stable closed loop needs, and a count of
 * 0 may hide an unstable one: with the planted fault tests/faults/cs_bypasses_rc.patch,
 * which oscillates, the N cut counts 0 and reads 56 deg, run by hand at tt). So the
@@ -118,7 +119,7 @@ set fcfound = 0
 if m_fc > 0
   set fcfound = 1
 end
-* the closed loop itself: a current kick into VP
+* the closed loop itself: a current kick into the cut net
 alter @ii[pwl] = [ 0 0 10u 0 10.1u 1e-7 11u 1e-7 11.1u 0 ]
 tran 0.1u 300u
 let m_vend = v(cut)[length(v(cut))-1]
@@ -128,7 +129,7 @@ let m_late = -1
 meas tran m_early max m_dev from=10u to=60u
 meas tran m_late max m_dev from=160u to=300u
 if m_early < 1e-4
-  echo "ERROR: port loop: the kick did not move VP"
+  echo "ERROR: loop: the kick did not move the cut net"
   quit 1
 end
 if m_late < 0

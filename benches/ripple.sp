@@ -27,10 +27,10 @@ xdut vdd vss ibias vref in cx out kuscap
 xcload out 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
 * starting guess for the operating point, as in benches/chain.spice (VSS is at 0 V DC)
 .nodeset v(cx)={vdd/2} v(out)={vdd/2} v(xdut.o)={vdd/2} v(xdut.xcore.p)={vdd/2}
-+ v(xdut.xcore.n)={vdd/2} v(xdut.vp)={vdd/2} v(xdut.vn)={vdd/2} v(xdut.xcore.xotra.pm)={vdd/2}
-+ v(xdut.xcore.xotra.x1)={vdd-0.8} v(xdut.xcore.xotra.d5)={vdd-0.94} v(xdut.xcore.xotra.csp)={vdd/2+0.66}
-+ v(xdut.xcore.xotra.csn)={vdd/2+0.66}
-+ v(xdut.xcore.xotra.d1p)={vdd/2-0.84} v(xdut.xcore.xotra.d1n)={vdd/2-0.84} v(xdut.xcore.xotra.csg)={vdd/2-0.6}
++ v(xdut.xcore.n)={vdd/2} v(xdut.vp)={vdd/2} v(xdut.vn)={vdd/2} v(xdut.xcore.xotra_pm)={vdd/2}
++ v(xdut.xcore.xotra_x1)={vdd-0.8} v(xdut.xcore.xotra_d5)={vdd-0.94} v(xdut.xcore.xotra_csp)={vdd/2+0.66}
++ v(xdut.xcore.xotra_csn)={vdd/2+0.66}
++ v(xdut.xcore.xotra_d1p)={vdd/2-0.84} v(xdut.xcore.xotra_d1n)={vdd/2-0.84} v(xdut.xcore.xotra_csg)={vdd/2-0.6}
 + v(xdut.xbuf.n1)={vdd/2-0.76} v(xdut.xbuf.n2)={vdd/2-1.08} v(xdut.xbuf.tail)={vdd/2+0.88}
 .options itl1=1000 gminfactor=2
 .control

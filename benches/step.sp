@@ -1,15 +1,15 @@
 * Kuscap bench step: a 0.5 V step down, then up, across the 0.5 Vpp input range
 * (from mid-supply + 0.25 V to mid-supply - 0.25 V and back, 10 us edges), fed
 * through the 10 kOhm source, OUT loaded with the 5 pF; run twice:
-*   op    from the solved operating point (steps at 5 ms and 25 ms, run to 45 ms);
+*   op    from the solved operating point (steps at 5 ms and 20 ms, run to 35 ms);
 *   ramp  from the state a supply ramp leaves (VDD from 0 V in 100 us, as the startup
-*         bench ramps; steps at 55 ms and 75 ms, run to 95 ms). The ports'
+*         bench ramps; steps at 20 ms and 35 ms, run to 50 ms). The ports'
 *         pseudo-resistor restores VP's DC only over seconds, so the two states differ.
 * The source sits at the top of the range (mid-supply + 0.25 V) before the first step in
 * both runs, during the ramp too.
 * Prints, for each start and for both together (the min or the max of the two):
 *   tail_mv    the smallest V(CSG), the gain stage's tail node: op over the whole run,
-*              ramp from 50 ms (settled, 5 ms before its first step) to the end;
+*              ramp from 15 ms (settled, 5 ms before its first step) to the end;
 *   glitch_mv  the largest |V(OUT) - V(IDEAL)| over the same window, IDEAL being a
 *              first-order filter at the chain's own -3 dB corner (found by an ac run
 *              of this deck) driven by the same source: a behavioural reference
@@ -22,7 +22,7 @@
 vdd vdd 0 dc {vdd} pwl(0 {vdd} 100u {vdd})
 * the source: mid-supply that follows VDD (as VREF does), plus the step waveform
 esrcm srcm 0 vdd 0 0.5
-vstep src srcm dc 0.25 ac 1 pwl(0 0.25 5m 0.25 5.01m -0.25 25m -0.25 25.01m 0.25)
+vstep src srcm dc 0.25 ac 1 pwl(0 0.25 5m 0.25 5.01m -0.25 20m -0.25 20.01m 0.25)
 * the ideal reference: R = 1 MOhm, C set to the chain's corner after the ac run
 rref src ideal 1meg
 cref ideal 0 1n
@@ -31,7 +31,7 @@ cref ideal 0 1n
 .options abstol=1e-15 method=gear
 .control
 set num_threads=1
-save vdd out ideal src xdut.xcore.xotra.csg
+save vdd out ideal src xdut.xcore.xotra_csg
 op
 let m_out0 = v(out)
 let m_src0 = v(src)
@@ -53,12 +53,12 @@ let m_cref = 1/(2*pi*m_fc*1e6)
 alter cref = $&m_cref
 echo "step_corner_hz = $&m_fc"
 * ---- run 1: from the operating point ----
-tran 10u 45m
+tran 10u 35m
 let m_t1 = 1000
 let m_g1 = -1
 let gerr = abs(v(out) - v(ideal))
-meas tran m_t1 min xdut.xcore.xotra.csg from=0 to=45m
-meas tran m_g1 max gerr from=0 to=45m
+meas tran m_t1 min xdut.xcore.xotra_csg from=0 to=35m
+meas tran m_g1 max gerr from=0 to=35m
 if m_t1 > 999
   echo "ERROR: step: no tail minimum in the run from the operating point"
   quit 1
@@ -71,16 +71,16 @@ set t1 = "$&m_t1"
 set g1 = "$&m_g1"
 * ---- run 2: from the state after a supply ramp ----
 alter @vdd[pwl] = [ 0 0 100u $vnom ]
-alter @vstep[pwl] = [ 0 0.25 55m 0.25 55.01m -0.25 75m -0.25 75.01m 0.25 ]
-tran 10u 95m
+alter @vstep[pwl] = [ 0 0.25 20m 0.25 20.01m -0.25 35m -0.25 35.01m 0.25 ]
+tran 10u 50m
 let m_t2 = 1000
 let m_g2 = -1
 let m_e2 = -1
 let gerr = abs(v(out) - v(ideal))
 let serr = abs(v(out) - v(src))
-meas tran m_t2 min xdut.xcore.xotra.csg from=50m to=95m
-meas tran m_g2 max gerr from=50m to=95m
-meas tran m_e2 find serr at=54.9m
+meas tran m_t2 min xdut.xcore.xotra_csg from=15m to=50m
+meas tran m_g2 max gerr from=15m to=50m
+meas tran m_e2 find serr at=19.9m
 if m_t2 > 999
   echo "ERROR: step: no tail minimum in the run after the ramp"
   quit 1

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {kuscap_net: passive network of the Kuscap core (R1, R2 ladder, CL, Cs with its series RC, the body dummy CD, wire loads); Rs is the separate cell kuscap_rs, outside the core} -600 -820 0 0 0.3 0.3 {}
+T {kuscap_net: passive network of the Kuscap core (R1, R2 ladder, CL, Cs with its series RC, the body dummy CD); Rs is the separate cell kuscap_rs, outside the core} -600 -820 0 0 0.3 0.3 {}
 T {Ports in order: CX O N P VREF VSS. The rhigh bodies sit on the substrate (VSS); CD at P, returned to VSS like the line's body, balances the common-mode charge that the R2 line draws through N (design notes 9, 15).} -600 -785 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -560 -670 0 0 {name=p2 lab=CX}
 C {devices/iopin.sym} -560 -640 0 0 {name=p3 lab=O}
@@ -128,16 +128,3 @@ T {CD = cap_cmim 38.1u x 38.1u = 2.18 pF, P to VSS: the dummy body, returned to 
 C {sg13g2_pr/cap_cmim.sym} 320 240 0 0 {name=CD model=cap_cmim w=38.1e-6 l=38.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 320 210 0 1 {name=l79 lab=P}
 C {devices/lab_pin.sym} 320 270 0 1 {name=l80 lab=VSS}
-T {Estimated wire loads (cap_cpara to VSS), removed when the block is drawn: CX 50 fF (Rs, R1, buffer input), O 50 fF (R1, R2, CL, OTRA output), N 30 fF and P 30 fF: equal so C_P - C_N = 0} -300 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} -280 380 0 0 {name=CPCX model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} -280 350 0 1 {name=l81 lab=CX}
-C {devices/lab_pin.sym} -280 410 0 1 {name=l82 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -180 380 0 0 {name=CPO model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} -180 350 0 1 {name=l83 lab=O}
-C {devices/lab_pin.sym} -180 410 0 1 {name=l84 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -80 380 0 0 {name=CPN model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} -80 350 0 1 {name=l85 lab=N}
-C {devices/lab_pin.sym} -80 410 0 1 {name=l86 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 20 380 0 0 {name=CPP model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} 20 350 0 1 {name=l87 lab=P}
-C {devices/lab_pin.sym} 20 410 0 1 {name=l88 lab=VSS}

@@ -118,10 +118,6 @@ C {devices/lab_pin.sym} -80 370 0 1 {name=l94 lab=PM}
 C {devices/lab_pin.sym} -120 400 0 0 {name=l95 lab=P}
 C {devices/lab_pin.sym} -80 430 0 1 {name=l96 lab=P}
 C {devices/lab_pin.sym} -80 400 0 1 {name=l97 lab=PM}
-C {sg13g2_pr/cap_cpara.sym} -100 150 0 0 {name=CWP model=cparasitic C=20f spiceprefix=X}
-T {CWP 20 fF: estimated wire load of P; equal to CWN so C_P - C_N = 0} -60 130 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} -100 120 0 1 {name=l43 lab=P}
-C {devices/lab_pin.sym} -100 180 0 1 {name=l44 lab=VSS}
 T {---- port N: the same charge amplifier holding N at REF ----} -1000 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -900 550 0 0 {name=MTN l=4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MTN 20u/4u: as MTP} -860 500 0 0 0.15 0.15 {}
@@ -160,10 +156,6 @@ C {devices/lab_pin.sym} -300 730 0 1 {name=l66 lab=VN}
 T {No pseudo-resistor on N: its DC path is R2 from O, closed by the OTRA loop, so
 CFN integrates and VN is set by the gain stage; a pseudo-resistor here put a
 TOhm element inside a loop of gain 1e7 and the operating point failed (design note 6)} -260 800 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} -100 700 0 0 {name=CWN model=cparasitic C=20f spiceprefix=X}
-T {CWN 20 fF: estimated wire load of N} -60 680 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} -100 670 0 1 {name=l75 lab=N}
-C {devices/lab_pin.sym} -100 730 0 1 {name=l76 lab=VSS}
 T {---- gain stage: VN - VP differenced and integrated onto O ----} 200 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {name=MTG l=4u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {MTG 3u/4u: 0.6 uA tail (3/5 of MB2): gm5 = 8.4 uS, so gm5 x RZ = 34 is the
@@ -224,11 +216,3 @@ the emulated C turned into an inductor above 2 kHz (design note 3); 10 MOhm put 
 crossover at 0.5 MHz, past the ports' poles (design note 8)} 1240 100 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1200 120 0 1 {name=l107 lab=XC}
 C {devices/lab_pin.sym} 1200 180 0 1 {name=l108 lab=O}
-C {sg13g2_pr/cap_cpara.sym} 1200 300 0 0 {name=CWO model=cparasitic C=30f spiceprefix=X}
-T {CWO 30 fF: estimated wire load of O} 1240 280 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1200 270 0 1 {name=l109 lab=O}
-C {devices/lab_pin.sym} 1200 330 0 1 {name=l110 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 300 0 0 {name=CWX model=cparasitic C=10f spiceprefix=X}
-T {CWX 10 fF: estimated wire load of X1} 1440 280 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1400 270 0 1 {name=l111 lab=X1}
-C {devices/lab_pin.sym} 1400 330 0 1 {name=l112 lab=VSS}

@@ -26,8 +26,9 @@ build/layout/kuscap_core.gds: $(LAYOUT_TCL) layout/gds_fix.py
 drc: layout
 	signoff run signoff/kuscap_core.toml --only drc
 
-# The reference: spice/kuscap.spice's kuscap_core over its leaves' netlists, without the
-# estimated wire loads (cparasitic), which the drawn wires replace in the extraction.
+# The reference: spice/kuscap.spice's kuscap_core over its leaves' netlists. The leaves
+# carry no wire loads since the core was drawn; a cparasitic line, should one come
+# back, is left out (the drawn wires stand for it in the extraction).
 build/layout/kuscap_core_ref.spice: spice/kuscap.spice build/xschem/kuscap_otra.spice build/xschem/kuscap_net.spice
 	@mkdir -p build/layout
 	{ sed -n '/^\.subckt kuscap_core /,/^\.ends/p' spice/kuscap.spice; \

@@ -6,7 +6,7 @@
 * A negative Re Y is a negative resistance, the loop's warning (DR3 goal: >= 0).
 * Run from the project root: make dr3
 .include benches/design/tt.spice
-.include benches/chain.spice
+.include benches/design/chain_schematic.spice
 vdd vdd 0 {vdd}
 vsrc src 0 dc {vdd/2} ac 0
 iy 0 cx dc 0 ac 1

@@ -5,7 +5,7 @@
 * 10 mV step, and how often O crosses its final value +-0.1 mV after the step
 * (a ringing O crosses it again and again). Run from the project root: make dr3
 .include benches/design/tt.spice
-.include benches/chain.spice
+.include benches/design/chain_schematic.spice
 vdd vdd 0 {vdd}
 vsrc src 0 dc {vdd/2} pwl(0 {vdd/2} 1m {vdd/2} 1.001m {vdd/2+0.01})
 .options reltol=1e-4 method=gear

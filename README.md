@@ -39,9 +39,8 @@ therefore RO, 1.5 MOhm, with 50 pF on chip. The leaves are xschem
 schematics in cells/, each device's size with its reason beside it. All MOS
 are sg13_hv; their junction areas and perimeters are left at 0, which the kit's
 models take as "compute them from w and ng" (a kit fact from the project's
-tool notes, not checked here); the estimated wire loads are the kit's
-cparasitic on P, N, O, CX and the OTRA's inner nodes, as long as the whole
-chain's rows run on the schematic core (see Sign-off).
+tool notes, not checked here). The core's wires come from its extraction; the
+buffer's schematic keeps its estimated wire loads (the kit's cparasitic).
 
 The four techniques of the plan are in this cut: the OTRA's ground is the
 buffer's output (REF = OUT), so R1 carries no signal at DC; Rs is rppd while R1
@@ -53,55 +52,56 @@ body dummy CD, no pseudo-resistor on N).
 
 ## Results
 
-Figures from `signoff sim` of each bench (2026-12-25; `make crossings` ran the
-same benches at the three sign-off corners and the crossings, with mismatch off;
-the mismatch rows from `signoff sim BENCH --corner tt`), on the schematic
-netlists with estimated wire loads, except the row marked extracted. `signoff
-run` on both configurations gives the verdict (see Sign-off). Corners: tt
+Figures from `signoff run signoff/kuscap.toml` (2026-12-25, build/signoff/kuscap/spec/values.csv),
+with the core extracted from its layout (kuscap_core: the OTRA, R1/R2, Cs and
+their companions) and the blocks outside it as schematics (kuscap_buf,
+kuscap_bias, kuscap_rs, kuscap_out). `signoff run` on both configurations gives
+the verdict (see Sign-off). Corners: tt
 (3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, wcs passives), fast_hot (ff, 3.6 V,
 70 C, bcs passives). "Met" means met at every corner the row names.
 
 | row | figure | limit | tt | slow_cold | fast_hot | met | source |
 |---|---|---|---|---|---|---|---|
-| corner (kuscap_core) | ac.corner_hz | 110 to 230 Hz | 153.8 | 124.2 | 194.4 | yes | extracted core |
-| corner | ac.corner_hz | 110 to 230 Hz | 153.0 | 123.5 | 193.5 | yes | schematic |
-| passband_loss | ac.loss_10hz_db | ≤ 0.5 dB | 0.020 | 0.030 | −0.011 | yes | schematic |
-| attenuation | ac.atten_2k_db | ≥ 17 dB | 27.2 | 29.2 | 24.2 | yes | schematic |
-| stopband (project) | ac.stop_db, 2 kHz to 10 MHz | ≥ 17 dB | 27.2 | 29.2 | 24.2 | yes | schematic |
-| noise | noise.out_uv | ≤ 10 uV | 8.08 | 7.49 | (not named) | yes | schematic |
-| noise_hot (project, DR7) | noise.out_uv | ≤ 10 uV | | | 9.41 | yes | schematic |
-| noise_stretch (stretch) | noise.out_uv | ≤ 6 uV | 8.08 | 7.49 | (not named) | no | schematic |
-| noise_wideband (project, stretch) | noise.out_wide_uv, 0.5 Hz to 10 MHz | ≤ 29 uV | 19.2 | 16.3 | (24.6, not named) | yes | schematic |
-| thd | thd.thd_db | ≤ −46 dB | −90.2 | −85.7 | −60.6 | yes | schematic |
-| thd_mismatch (project) | thd.thd_db, 30 samples at tt | ≤ −46 dB | −93.2 to −86.7 | | | yes | schematic |
-| offset | offset.out_mv, 3σ of 30 samples | ±20 mV | −0.72 to +0.41 | | | yes | schematic |
-| supply | supply.idd_ua | ≤ 40 uA | 22.2 | | | yes | schematic |
-| corner_mismatch (stretch) | ac.corner_hz, 30 samples | 150 to 170 Hz | 152.7 to 153.4 | | | yes | schematic |
-| function_typ | ceq.ceq_nf | 1.9 to 2.1 nF | 2.013 | | | yes | schematic |
-| function | ceq.ceq_nf | 1.7 to 2.3 nF | 2.013 | 2.234 | 1.791 | yes | schematic |
-| otra_pm | otra_loop.pm_deg | ≥ 45 deg | 69.8 | 80.7 | 55.1 | yes | schematic |
-| buffer_pm | buffer_loop.pm_deg (at REF) | ≥ 45 deg | 82.5 | 82.4 | 80.7 | yes | schematic |
-| port_p_pm (project) | port_p_loop.pm_deg | ≥ 45 deg | 74.4 | 66.6 | 81.8 | yes | schematic |
-| port_n_pm (project) | port_n_loop.pm_deg | ≥ 45 deg | 55.6 | 55.2 | 56.7 | yes | schematic |
-| startup | startup.settle_ms | ≤ 50 ms | 0.89 | 0.85 | 1.74 | yes | schematic |
-| startup_state (project) | startup.state_err_mv | ≤ 5 mV | 0.068 | 0.249 | 1.005 | yes | schematic |
-| startup_supply (project) | startup.idd_err_pct | ≤ 5 % | 0.011 | 0.037 | 0.009 | yes | schematic |
-| startup_ports (project) | startup.port_err_mv | ≤ 100 mV | 143.9 | 286.6 | 106.6 | no | schematic |
-| step_tail (project) | step.tail_mv | ≥ 150 mV | 284.5 | 27.6 | 514.0 | no | schematic |
-| ripple (project) | ripple.vss_rej_db at 50 Hz | ≥ 40 dB | 53.9 | 45.1 | 52.3 | yes | schematic |
+| corner | ac.corner_hz | 110 to 230 Hz | 153.8 | 124.2 | 194.4 | yes | extracted core |
+| corner (kuscap_core.toml) | ac.corner_hz | 110 to 230 Hz | 153.8 | 124.2 | 194.4 | yes | extracted core |
+| passband_loss | ac.loss_10hz_db | ≤ 0.5 dB | 0.020 | 0.029 | −0.011 | yes | extracted core |
+| attenuation | ac.atten_2k_db | ≥ 17 dB | 27.5 | 29.7 | 24.3 | yes | extracted core |
+| stopband (project) | ac.stop_db, 2 kHz to 10 MHz | ≥ 17 dB | 27.5 | 29.7 | 24.3 | yes | extracted core |
+| noise | noise.out_uv | ≤ 10 uV | 8.11 | 7.52 | (not named) | yes | extracted core |
+| noise_hot (project, DR7) | noise.out_uv | ≤ 10 uV | | | 9.43 | yes | extracted core |
+| noise_stretch (stretch) | noise.out_uv | ≤ 6 uV | 8.11 | 7.52 | (not named) | no | extracted core |
+| noise_wideband (project, stretch) | noise.out_wide_uv, 0.5 Hz to 10 MHz | ≤ 29 uV | 19.6 | 16.6 | (25.1, not named) | yes | extracted core |
+| thd | thd.thd_db | ≤ −46 dB | −82.7 | −81.0 | −60.5 | yes | extracted core |
+| thd_mismatch (project) | thd.thd_db, 30 samples at tt | ≤ −46 dB | −91.4 to −87.0 | | | yes | extracted core |
+| offset | offset.out_mv, 3σ of 30 samples | ±20 mV | −0.76 to +0.37 | | | yes | extracted core |
+| supply | supply.idd_ua | ≤ 40 uA | 22.2 | | | yes | extracted core |
+| corner_mismatch (stretch) | ac.corner_hz, 30 samples | 150 to 170 Hz | 153.5 to 154.0 | | | yes | extracted core |
+| function_typ | ceq.ceq_nf | 1.9 to 2.1 nF | 2.014 | | | yes | extracted core |
+| function | ceq.ceq_nf | 1.7 to 2.3 nF | 2.014 | 2.235 | 1.793 | yes | extracted core |
+| otra_pm | otra_loop.pm_deg | ≥ 45 deg | 66.4 | 76.5 | 51.9 | yes | extracted core |
+| buffer_pm | buffer_loop.pm_deg (at REF) | ≥ 45 deg | 84.3 | 84.2 | 78.1 | yes | extracted core |
+| port_p_pm (project) | port_p_loop.pm_deg | ≥ 45 deg | 70.8 | 64.2 | 75.1 | yes | extracted core |
+| port_n_pm (project) | port_n_loop.pm_deg | ≥ 45 deg | 59.0 | 58.7 | 59.6 | yes | extracted core |
+| startup | startup.settle_ms | ≤ 50 ms | 1.03 | 0.82 | 1.77 | yes | extracted core |
+| startup_state (project) | startup.state_err_mv | ≤ 5 mV | 0.110 | 0.289 | 1.020 | yes | extracted core |
+| startup_supply (project) | startup.idd_err_pct | ≤ 5 % | 0.017 | 0.047 | 0.009 | yes | extracted core |
+| startup_ports (project) | startup.port_err_mv | ≤ 100 mV | 143.7 | 373.8 | 107.2 | no | extracted core |
+| step_tail (project) | step.tail_mv | ≥ 150 mV | 213.4 | 0.07 | 513.6 | no | extracted core |
+| ripple (project) | ripple.vss_rej_db at 50 Hz | ≥ 40 dB | 54.3 | 45.3 | 52.0 | yes | extracted core |
 | model_corner | model.corner_err_pct | ±5 % | | | | not built | |
 | model_ecg | model.ecg_err_pct | ≤ 2 % | | | | not built | |
 
 The step bench also prints the output's largest deviation from a first-order
-filter at the chain's own corner during a 0.5 V step (glitch_mv): 20.8, 40.1
-and 23.9 mV (most of it the 2 kHz output pole, which the reference lacks). The
-largest step handled without starving the gain stage is not yet established:
-a 0.5 V step from the solved operating point at slow_cold takes the tail node to
-27.6 mV (row step_tail, listed).
+filter at the chain's own corner during a 0.5 V step (glitch_mv): 24.9, 64.6
+and 27.3 mV at tt, slow_cold and fast_hot (at slow_cold the largest is in the
+run from the ramped state, whose OUT is still 24 mV off 20 ms after the ramp).
+The largest step handled without starving the gain stage is not yet
+established: a 0.5 V step from the solved operating point at slow_cold takes the
+tail node to 0.07 mV (row step_tail, listed; 934 mV from the ramped state).
 
 Two planted faults run with every sign-off. tests/faults/cs_bypasses_rc.patch
 wires Cs past RC in the schematic and in the layout alike, and otra_pm must
-fail on it (it reads 0 deg: the loop encircles -1).
+fail on it (it reads 0 deg: the kicked closed loop does not settle).
 tests/faults/layout_cf_tops_swapped.patch exchanges CFP's and CFN's top-plate
 straps in the layout script, and LVS of kuscap_core must fail on it. The model
 rows, the model's planted fault, the corner-measurement script and the
@@ -109,7 +109,10 @@ datasheet are not built yet; they stand in
 signoff/pending with their reasons, as do the unmet rows and the open review
 findings below.
 
-### Crossings, outside CI (`make crossings`, schematic)
+### Crossings, outside CI (`make crossings`, schematic core)
+
+Run before the core was listed with its layout: the core was its schematic with
+estimated wire loads. Not rerun on the extracted core.
 
 Each block's shortest bench at eight crossings (sweeps/crossings.toml):
 ss 0 C 3.6 V wcs; ss 70 C 3.0 V wcs; ff 70 C 3.0 V bcs; ff 0 C 3.6 V bcs; ss and
@@ -146,13 +149,11 @@ project's own rows) reads SIGNOFF OPEN, everything that fails being on the
 pending list; signoff/kuscap_core.toml (kind analog, the drawn core with the
 locked kuscap_core.limits.toml: DRC, LVS, extraction and the corner row on the
 extracted core) reads SIGNOFF PASS. The .limits.toml files are unchanged copies
-of the lock. In kuscap.toml the core is still its two schematic leaves with
-estimated wire loads. The core's cut nets (O and OD, VP and VPO, VN and VNO)
-are ports of the drawn core, joined in spice/kuscap.spice, so the loop benches
-can cut the extracted core too; but there the OTRA loop's return ratio at O
-starts at +92 deg at 1 Hz where the schematic's starts at -93 deg (not traced
-yet), and each transient corner takes 4 to 5 minutes (design note 21; listed
-as layout_core).
+of the lock. In kuscap.toml the core is listed with its layout, so every row
+runs on the extracted core. The core's cut nets (O and OD, VP and VPO, VN and
+VNO) are ports of the drawn core, joined in spice/kuscap.spice, so the loop
+benches cut the extracted core there (design notes 21 and 23). signoff run of
+kuscap.toml took 23 minutes on 8 cores.
 
 ## Two commands
 
@@ -194,19 +195,21 @@ which only P has; about 0.08 % of CFP).
 ## Design review
 
 The plan's review found nine faults (DR1 to DR9); each has its run. Figures are
-from the schematic at tt, from the make target named.
+at tt, from the make target named: dr1, dr2, dr3 and dr9 run the schematic core
+with plain ngspice (since the core was drawn, without wire loads), dr4 the
+schematic's network and the extracted core, DR6 and DR7 the extracted core.
 
 | ID | finding | bench, test or run | status |
 |---|---|---|---|
-| DR1 | class-A ports too noisy | `make dr1`: OTRA alone, input-referred port current noise 11.5, 3.7, 5.2 fA/√Hz at 1, 10, 100 Hz | open: goal 4.5 fA/√Hz; the port amplifiers' mirrors and pairs dominate. The ports carry no quiescent current (charge amplifiers) and the chain's noise rows are met (8.08 uV tt, 9.41 uV fast_hot) |
-| DR2 | port voltage noise missing from the budget | `make dr2`: port amplifiers' share of the output noise 2.43 uV (P), 1.80 uV (N) | open: goal 2 uV at slow_cold, not met at tt; slow_cold not run |
+| DR1 | class-A ports too noisy | `make dr1`: OTRA alone, input-referred port current noise 11.5, 3.7, 5.2 fA/√Hz at 1, 10, 100 Hz | open: goal 4.5 fA/√Hz; the port amplifiers' mirrors and pairs dominate. The ports carry no quiescent current (charge amplifiers) and the chain's noise rows are met (8.11 uV tt, 9.43 uV fast_hot, extracted core) |
+| DR2 | port voltage noise missing from the budget | `make dr2` (schematic core, plain ngspice): port amplifiers' share of the output noise 2.42 uV (P), 1.80 uV (N) | open: goal 2 uV at slow_cold, not met at tt; slow_cold not run |
 | DR3 | the loop flat at high frequency | otra_loop, buffer_loop and the port loop benches (whole chain); `make dr3`: 10 mV step, no overshoot at OUT or O, no ringing; Re Y(CX) | open: Re Y(CX) reaches −8.8 uS near 500 kHz (goal ≥ 0 from 1 Hz to 10 MHz); it no longer reaches OUT (stopband row met); margins met at every corner and crossing |
-| DR4 | one lumped R2 hides the line | `make dr4`: net-only I(N)/V(O)·R2 within −0.22 % and −0.01 deg up to 200 Hz | closed at tt (goal ±1 %, ±1 deg); schematic against extracted not run yet: the corner row reads 153.8 Hz extracted against 153.0 Hz schematic at tt (0.5 %) |
+| DR4 | one lumped R2 hides the line | `make dr4`: I(N)/V(O)·R2 up to 200 Hz within −0.22 % and −0.01 deg on the schematic's kuscap_net, within −0.31 % and −0.20 deg on the extracted core (every other port held) | closed at tt (goal ±1 %, ±1 deg), schematic and extracted |
 | DR5 | the buffer's load is not 5 pF | buffer_loop with the whole network: 80.7 deg worst | closed: no guard well; the buffer drives REF and the output pole |
 | DR6 | 30 samples misread the offset | `make offset300`: 300 samples at tt | open: 299 samples solved, sample 262's operating point failed, so no 300-sample statistic was printed |
-| DR7 | noise hot with bcs passives | project row noise_hot: 9.41 uV at fast_hot | closed (10 uV limit) |
+| DR7 | noise hot with bcs passives | project row noise_hot: 9.43 uV at fast_hot (extracted core) | closed (10 uV limit) |
 | DR8 | R1 = 2 MOhm not taken | noise and attenuation rows together: 8.08 uV, 27.2 dB at tt with R1 = 1.5 MOhm | closed |
-| DR9 | abstol too coarse for nA ports | thd and offset run at abstol 1e-15; `make dr9`: 1e-15 against 1e-16 | closed: thd differs 0.004 % (−90.20 against −90.21 dB), offset 0.004 % |
+| DR9 | abstol too coarse for nA ports | thd and offset run at abstol 1e-15; `make dr9`: 1e-15 against 1e-16 | closed: thd differs 0.0003 % (−90.175 against −90.175 dB), offset 0.004 % (schematic core without wire loads) |
 
 The review of the first landing (R1 to R6, issue 6):
 

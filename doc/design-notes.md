@@ -311,6 +311,7 @@ with only the nets that both netlists share, startup's operating point failed
 at slow_cold. kuscap.toml stays on the schematic
 core with its estimated wire loads until (b) is understood and (c) fits CI;
 the locked corner row runs on the extracted core (signoff/kuscap_core.toml).
+Later: note 23 moves every row onto the extracted core.
 
 ## 22. The planted layout fault had to be a wiring slip
 
@@ -322,3 +323,42 @@ Fix: the planted fault is a wiring slip (tests/faults/layout_cf_tops_swapped.pat
 CFP's and CFN's top plates exchanged), which LVS catches; the array's matching
 is held by the script's placement tables, read in review, and by the extracted
 rows, not by LVS.
+
+## 23. Every row on the extracted core
+
+What failed: with kuscap_core listed with its layout in signoff/kuscap.toml,
+otra_loop printed 0 deg at tt (a net Nyquist count of -1), where the schematic
+core reads 70.2 deg (note 21, part b).
+Why, as far as it was traced (hand runs of the bench deck at tt, both cores):
+above 1 kHz the two return ratios agree (13.1 against 12.9 dB at 10 kHz, both
+crossing unity once near 37 kHz). Below about 300 Hz they differ: at 1 Hz the
+extracted core's T is 90 dB at +92 deg, the schematic's 120 dB at -93 deg. With
+O cut and driven, the schematic's VP and VN hardly move (-145 and -107 dB of
+the drive at 1 Hz), while on the extracted core both move together at -55 dB,
+in phase: a common-mode path from O's driver to the port amplifiers' outputs.
+The extracted core also sits in another state: VP - P is -100 mV at tt,
+against -19 mV on the schematic (the same fA balance in the pseudo-resistor
+that note 14 meets at slow_cold, moved by the drawn junctions). With O cut the
+N port has no DC feedback (its only DC path is R2 from O), so the open loop's
+state at low frequency is not defined, and a count of -1 is what a stable
+closed loop needs if that open loop has one right-half-plane pole. The pole
+itself was not found. The closed loop settles: a 100 nA, 1 us kick into O
+decays to 6e-5 of its peak within 300 us.
+Fix: otra_loop reads its margins as the port benches do (note 18,
+benches/loop_port.spice): the smallest distance of T from -1 at any unity
+crossing, printed only when the kicked closed loop settles. On the extracted
+core it reads 66.4, 76.5 and 51.9 deg (tt, slow_cold, fast_hot); the planted
+fault tests/faults/cs_bypasses_rc.patch, which oscillates, still fails
+otra_pm (signoff run, faults).
+Also: the estimated wire loads (cparasitic on P, N, O, CX and the OTRA's
+inner nodes) were taken out of kuscap_otra and kuscap_net; the chain fixture
+(benches/chain.spice) guesses the extracted core's net names, and the design
+runs with plain ngspice use benches/design/chain_schematic.spice. Transient
+benches take minutes a corner on the extracted core (1519 capacitors, one MOS
+a finger): the step bench's runs were shortened from 45 and 95 ms to 35 and
+50 ms (steps 15 ms apart, 15 ms after the ramp), 12 to under 5 minutes a
+corner; signoff run of kuscap.toml took 23 minutes on 8 cores.
+Moved by the layout: step_tail at slow_cold fell from 27.6 to 0.07 mV (from
+the solved operating point; 934 mV from the ramped state), and startup_ports
+rose from 286.6 to 373.8 mV: the drawn junctions put VP further from P at
+ss, 0 C. Both stay listed (note 14).
