@@ -7,8 +7,8 @@
 #                  under mismatch at fast_hot; tables in build/sweeps/
 #   make layout    the core's Magic layout to build/layout/ (layout/layout.mk),
 #                  then make drc and make lvs
-# Steps not built yet (model, plots) stop with a message; signoff/pending
-# lists them.
+#   make model     the Verilog-A model compiled by OpenVAF (model/model.mk)
+#   make datasheet  doc/datasheet.md's plots and tables from the runs
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -20,7 +20,7 @@ PYTHON ?= python3
 NGSPICE := ngspice -b
 
 .PHONY: all netlist sim test unit signoff design dr1 dr2 dr3 dr4 dr9 \
-        layout drc lvs model plots sweeps crossings offset300 thd_hot clean
+        layout drc lvs model datasheet sweeps crossings offset300 thd_hot clean
 
 all: netlist
 
@@ -50,7 +50,7 @@ unit:
 # signoff run, whole, on each configuration in signoff/ (the locked limits files
 # are included by them, not run alone); then the list of what is still open.
 # Both configurations need the drawn core and its LVS reference (make layout).
-signoff: netlist layout
+signoff: netlist layout model
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done
@@ -134,9 +134,8 @@ thd_hot: netlist layout | build/sweeps
 	signoff sim signoff/kuscap.toml thd --corner fast_hot --samples 30 > build/sweeps/thd_hot.log 2>&1
 	grep "^thd fast_hot mismatch\|^row" build/sweeps/thd_hot.log
 
-# ---- steps not built yet: each is a row of signoff/pending ----
-model plots:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# The Verilog-A model (make model, make model_tt): model/model.mk
+include model/model.mk
 
 clean:
 	rm -rf build .spiceinit

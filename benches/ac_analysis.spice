@@ -1,10 +1,15 @@
-* Kuscap ac analysis, included by benches/ac.sp (schematic core) and benches/ac_core.sp
-* (extracted core) after their fixture; what it prints is described in benches/ac.sp.
+* Kuscap ac analysis, included by benches/ac.sp after its fixture; what it prints is
+* described in benches/ac.sp. It also writes the response (OUT over the source,
+* complex) to ac_out.txt in the run's folder, for the datasheet (tools/datasheet.py).
 vdd vdd 0 {vdd}
 vsrc src 0 dc {vdd/2} ac 1
 .control
 set num_threads=1
 ac dec 50 0.5 1e7
+set wr_vecnames
+set wr_singlescale
+option numdgt=8
+wrdata ac_out.txt v(out)
 let m_fc = -1
 let m_l10 = 1000
 let m_a2k = -1000

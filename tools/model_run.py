@@ -25,7 +25,8 @@ Two decks are written into the run folder and run with ngspice (one thread):
       RC filter (RREF 1 MOhm, CREF) at the model's own corner from (a), driven by the same
       source node (node ideal). ecg_err_pct = 100 * rms(e) / rms(ideal - mean(ideal)),
       e = (out - mean(out)) - (ideal - mean(ideal)), the means and rms taken over the record
-      after its first 0.2 s (0.2 s to 10 s), time-weighted by ngspice's meas.
+      after its first 0.2 s (0.2 s to 10 s), time-weighted by ngspice's meas. The
+      waveforms (src, out, ideal) go to ecg_wave.txt in the run folder, for the datasheet.
 
 ngspice runs in the run folder with a copy of the kit's .spiceinit there (its OSDI models
 and model paths; PDK is set to ihp-sg13g2 and PDK_ROOT defaults to /opt/pdk), and each deck
@@ -302,7 +303,7 @@ def run_ecg(run, header, params, corner_hz, osdi=OSDI, seed=1, seconds=10.0, ski
         "cref ideal 0 %.10g" % cref,
         ".control",
         "set num_threads=1",
-        "save out ideal",
+        "save out ideal src",
         "tran %g %s 0 %g" % (tmax, t1, tmax),
         "let m_mo = -1",
         "let m_mi = -1",
@@ -335,6 +336,11 @@ def run_ecg(run, header, params, corner_hz, osdi=OSDI, seed=1, seconds=10.0, ski
         "echo \"ngspice_ecg_err_pct = $&m_pct\"",
         "echo \"ngspice_ref_rms = $&m_rr\"",
         "echo \"ngspice_points = $&m_np\"",
+        "* the waveforms, for the datasheet's plot (tools/datasheet.py)",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        "option numdgt=7",
+        "wrdata ecg_wave.txt v(src) v(out) v(ideal)",
         ".endc",
         ".end",
     ]
