@@ -7,9 +7,10 @@ low-pass ECG channel filter that it completes: a series resistor Rs into the
 emulated capacitor, buffered to OUT. Zin = Z1·Z3/Z2 with Z1 = R1, Z2 = R2,
 Z3 = Cs, so Ceq = Cs·R2/R1, and only the resistor ratio has to match.
 
-The whole chain runs on transistors at every corner, and the core (the OTRA, the
-R1/R2 array, Cs and their companions) is drawn in Magic: DRC-clean, LVS-matched,
-and its locked row runs on the extracted core.
+The whole chain runs on transistors at every corner with its core (the OTRA,
+the R1/R2 array, Cs and their companions) extracted from its Magic layout
+(DRC-clean, LVS-matched); a Verilog-A model, fitted at each corner from those
+runs, carries the chip-level records. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -88,8 +89,8 @@ the verdict (see Sign-off). Corners: tt
 | startup_ports (project) | startup.port_err_mv | ≤ 100 mV | 143.7 | 373.8 | 107.2 | no | extracted core |
 | step_tail (project) | step.tail_mv | ≥ 150 mV | 213.4 | 0.07 | 513.6 | no | extracted core |
 | ripple (project) | ripple.vss_rej_db at 50 Hz | ≥ 40 dB | 54.3 | 45.3 | 52.0 | yes | extracted core |
-| model_corner | model.corner_err_pct | ±5 % | | | | not built | |
-| model_ecg | model.ecg_err_pct | ≤ 2 % | | | | not built | |
+| model_corner | model.corner_err_pct | ±5 % | −0.006 | −0.006 | −0.007 | yes | model against the extracted core |
+| model_ecg | model.ecg_err_pct | ≤ 2 % | 0.51 | 0.57 | 0.42 | yes | model |
 
 The step bench also prints the output's largest deviation from a first-order
 filter at the chain's own corner during a 0.5 V step (glitch_mv): 24.9, 64.6
@@ -99,15 +100,32 @@ The largest step handled without starving the gain stage is not yet
 established: a 0.5 V step from the solved operating point at slow_cold takes the
 tail node to 0.07 mV (row step_tail, listed; 934 mV from the ramped state).
 
-Two planted faults run with every sign-off. tests/faults/cs_bypasses_rc.patch
+The model rows come from the model bench (tools/model_bench.py, a command
+bench): at each corner it runs the extracted core and the blocks briefly (op,
+ac with Y(CX), .noise), fits the Verilog-A model's parameters (model/kuscap.va,
+compiled by OpenVAF: `make model`), runs the model in the same fixture, and
+compares its -3 dB corner, read by the corner script tools/corner.py, with the
+transistors'; the model then carries a 10 s synthetic ECG (tools/ecg.py)
+against an ideal first-order filter at its own corner. Its fitted parameters
+at every corner are in doc/datasheet.md. tools/corner.py reads ngspice wrdata
+and raw records; its tests (tests/test_corner.py, on cases that
+tests/cases/make_corner_cases.py makes with ngspice) check a known RC within
+0.5 %, catch a doubled R, take both sweep orders, and reject a missing, a
+garbled and a truncated file with no figure; one case is a listed miss (a
+wrdata file of two real vectors without names reads as one complex vector:
+it fails, with no figure).
+
+Three planted faults run with every sign-off. tests/faults/cs_bypasses_rc.patch
 wires Cs past RC in the schematic and in the layout alike, and otra_pm must
 fail on it (it reads 0 deg: the kicked closed loop does not settle).
+tests/faults/r1_unit_left_out.patch straps one R1 unit's CX end to O, in the
+schematic and the layout alike: Ceq falls to 1.51 nF and the function row must
+fail; the model bench's fitted ceq_nf moves from 2.019 to 1.520 nF with it
+(signoff sim of the patched copy at tt).
 tests/faults/layout_cf_tops_swapped.patch exchanges CFP's and CFN's top-plate
-straps in the layout script, and LVS of kuscap_core must fail on it. The model
-rows, the model's planted fault, the corner-measurement script and the
-datasheet are not built yet; they stand in
-signoff/pending with their reasons, as do the unmet rows and the open review
-findings below.
+straps in the layout script, and LVS of kuscap_core must fail on it. The unmet
+rows and the open review findings below stand in signoff/pending with their
+reasons.
 
 ### Crossings, outside CI (`make crossings`, schematic core)
 
@@ -167,8 +185,10 @@ make test    # the tests: unit tests, then signoff run on each configuration, th
 `.ci/run` installs what the project uses and calls `make test`. Design runs:
 `make design` (dr1, dr2, dr3, dr4, dr9). The core's layout: `make layout`,
 `make drc`, `make lvs` (layout/layout.mk; signoff runs DRC and LVS itself too).
-Outside CI: `make sweeps` (crossings, offset300, thd_hot). Steps not built yet
-(`make model`, `plots`) stop with a message.
+Outside CI: `make sweeps` (crossings, offset300, thd_hot). The model: `make
+model` (build/model/kuscap.osdi), `make model_tt` (the model alone at tt with its
+typical defaults). The datasheet: `make datasheet` writes doc/datasheet.md and
+doc/plots/ from the last signoff runs in build/ (after `make test`).
 
 ## Layout of the core
 
@@ -202,7 +222,7 @@ schematic's network and the extracted core, DR6 and DR7 the extracted core.
 | ID | finding | bench, test or run | status |
 |---|---|---|---|
 | DR1 | class-A ports too noisy | `make dr1`: OTRA alone, input-referred port current noise 11.5, 3.7, 5.2 fA/√Hz at 1, 10, 100 Hz | open: goal 4.5 fA/√Hz; the port amplifiers' mirrors and pairs dominate. The ports carry no quiescent current (charge amplifiers) and the chain's noise rows are met (8.11 uV tt, 9.43 uV fast_hot, extracted core) |
-| DR2 | port voltage noise missing from the budget | `make dr2` (schematic core, plain ngspice): port amplifiers' share of the output noise 2.42 uV (P), 1.80 uV (N) | open: goal 2 uV at slow_cold, not met at tt; slow_cold not run |
+| DR2 | port voltage noise missing from the budget | `make dr2` (schematic core, plain ngspice): port amplifiers' share of the output noise 2.54 uV (P), 1.67 uV (N) at slow_cold; 2.42 and 1.80 uV at tt | open: goal 2 uV at slow_cold, missed by the P port |
 | DR3 | the loop flat at high frequency | otra_loop, buffer_loop and the port loop benches (whole chain); `make dr3`: 10 mV step, no overshoot at OUT or O, no ringing; Re Y(CX) | open: Re Y(CX) reaches −8.8 uS near 500 kHz (goal ≥ 0 from 1 Hz to 10 MHz); it no longer reaches OUT (stopband row met); margins met at every corner and crossing |
 | DR4 | one lumped R2 hides the line | `make dr4`: I(N)/V(O)·R2 up to 200 Hz within −0.22 % and −0.01 deg on the schematic's kuscap_net, within −0.31 % and −0.20 deg on the extracted core (every other port held) | closed at tt (goal ±1 %, ±1 deg), schematic and extracted |
 | DR5 | the buffer's load is not 5 pF | buffer_loop with the whole network: 80.7 deg worst | closed: no guard well; the buffer drives REF and the output pole |
@@ -237,6 +257,12 @@ The second review's cases (issue 4) are in doc/design_review.rst.
 - benches/: the sign-off decks (one per bench), their fixtures, and
   benches/design/ for the design runs.
 - signoff/: the two configurations, the locked limits (copies), the pending list.
-- tools/: the main-job script, the noise ranking (tools/noise_top.py, tested
-  in tests/), the DR9 run.
-- doc/design-notes.md, doc/design_review.rst.
+- model/: the Verilog-A model and its make rules (model.mk).
+- tools/: the main-job script, the noise ranking (tools/noise_top.py), the
+  corner script (tools/corner.py), the ECG generator (tools/ecg.py), the model
+  run and the model bench (tools/model_run.py, tools/model_bench.py), the
+  datasheet's generator (tools/datasheet.py), the DR9 run. tests/ holds their
+  tests, tests/cases/ their inputs with the generators that made them, and
+  tests/faults/ the planted faults.
+- doc/datasheet.md (generated, with doc/plots/), doc/design-notes.md,
+  doc/design_review.rst.

@@ -362,3 +362,37 @@ Moved by the layout: step_tail at slow_cold fell from 27.6 to 0.07 mV (from
 the solved operating point; 934 mV from the ramped state), and startup_ports
 rose from 286.6 to 373.8 mV: the drawn junctions put VP further from P at
 ss, 0 C. Both stay listed (note 14).
+
+## 24. The model: a reserved word, the wrong kit's models, a step at t = 0
+
+What failed, building the Verilog-A model and its runs (model/kuscap.va,
+tools/model_run.py, tools/ecg.py): (a) OpenVAF refused the flicker parameter
+`inf` ("unexpected token"); (b) ngspice run by hand looked for its OSDI models
+under the machine's default kit; (c) the ECG source's operating point used
+its dc value 0 while the record starts at -29 mV, a step at t = 0 ("dc value
+used for op instead of transient time=0 value"); (d) XSPICE's filesource
+refused `ampscale`; (e) the record as a 50,001-point PWL ran 7 times slower
+than as a table (a breakpoint at every point).
+Why: (a) `inf` is reserved for parameter ranges in Verilog-A; (b) the kit's
+.spiceinit reads $PDK, which the machine sets to another kit; (c) a PWL's dc
+value is separate from its first point; (d) the parameter is `amplscale`.
+Fix: (a) the parameter is `infl`; (b) the runs set PDK=ihp-sg13g2; (c) the
+PWL file writes its first value as the dc value; (d) `amplscale`; (e) the
+record goes through filesource, the PWL kept as an option (the same
+ecg_err_pct, 0.43245 %, by both at tt with the typical defaults).
+
+## 25. The model bench: ammeters at the output pole broke slow_cold
+
+What failed: the model bench's transistor deck, with 0 V ammeters between the
+buffer's output and the output pole and in series with the 5 pF load (to
+fit ro and co in the chain), found no operating point at slow_cold (gmin and
+source stepping failed), where the ac bench with the same guesses solves.
+Why: not traced further; at ss, 0 C the operating point already needs
+dynamic gmin stepping in the ac bench (notes 6 and 14), and the two extra
+branches were enough to lose it. With only the ammeter at CX it solves.
+Fix: ro and co are fitted on the kuscap_out cell alone (outpole.sp in the
+model bench's run folder: Z = ro + 1/(j w co) at 1 kHz), as the model's
+header says the cell run sets them.
+Also: the bench's first .noise ran 10 points a decade and integrated 7.63 uV
+at tt where the noise bench, at 40 points a decade, reads 8.11 uV: the same
+40 points are used now (8.11 uV; the fitted model 8.09 uV).
