@@ -4,11 +4,13 @@
 Reads what the last runs left in build/ (nothing is simulated here):
   build/signoff/kuscap/report.json and spec/values.csv   signoff run signoff/kuscap.toml
   build/signoff/kuscap/spec/BENCH/CORNER/...             that run's folders: ac_out.txt
-      (the ac bench's response), noise_spectra.raw (the noise bench), run.log (psrr),
+      (the ac bench's response), noise_spectra.raw (the noise bench),
       model/CORNER/command.log and model/CORNER/model/ecg_wave.txt (the model bench)
   build/signoff/kuscap_core/report.json                  signoff run signoff/kuscap_core.toml
       (the core's area and its locked corner row on the extracted core)
-  build/sweeps/offset300.csv (make offset300), if it is there
+  build/signoff/kuscap.sim.psrr/spec/psrr/CORNER/run.log  signoff sim of the psrr bench,
+      which make datasheet runs first (no row holds it, so signoff run leaves it out)
+  build/sweeps/offset300_samples.txt (make offset300), if it is there
 and the configuration files (signoff/*.toml) for the limits. Any file it needs that is
 missing or unreadable stops it with a message; it writes nothing then.
 The -3 dB corners it plots are read by tools/corner.py.
@@ -30,6 +32,7 @@ import noise_top  # noqa: E402
 
 RUN = os.path.join(ROOT, "build", "signoff", "kuscap")
 CORE = os.path.join(ROOT, "build", "signoff", "kuscap_core")
+PSRR = os.path.join(ROOT, "build", "signoff", "kuscap.sim.psrr")
 OUT = os.path.join(ROOT, "doc", "datasheet.md")
 PLOTS = os.path.join(ROOT, "doc", "plots")
 CORNERS = ["tt", "slow_cold", "fast_hot"]
@@ -60,14 +63,21 @@ def rows_of(config):
 
 
 def values(run):
-    """{row: {where: value}} from a run's spec/values.csv (samples under their names)."""
+    """{row: {where: value}} from a run's spec/values.csv (samples under their names; a
+    statistic row's bounds, which share one name, under that name and #1, #2...)."""
     out = {}
     with open(need(os.path.join(run, "spec", "values.csv"))) as f:
         for r in csv.DictReader(f):
             try:
-                out.setdefault(r["row"], {})[r["where"]] = float(r["value"])
-            except (KeyError, ValueError):
+                row, where, v = r["row"], r["where"], float(r["value"])
+            except (KeyError, ValueError, TypeError):
                 raise SheetError("%s: unreadable line %r" % (os.path.join(run, "spec", "values.csv"), r))
+            d = out.setdefault(row, {})
+            k, n = where, 1
+            while k in d:
+                n += 1
+                k = "%s #%d" % (where, n)
+            d[k] = v
     return out
 
 
@@ -81,13 +91,13 @@ def printed(log):
     return figs
 
 
-def fmt(v, nd=3):
+def fmt(v, nd=4):
     if v is None:
         return ""
     a = abs(v)
     if a != 0 and (a >= 1e5 or a < 1e-3):
-        return "%.3g" % v
-    return ("%." + str(nd) + "g") % v if a >= 1 else "%.3g" % v
+        return "%.4g" % v
+    return ("%." + str(nd) + "g") % v
 
 
 def limit(row):
@@ -104,9 +114,10 @@ def figure_table(rows, vals, source):
              "|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
         v = vals.get(r["name"], {})
-        corners = {w: x for w, x in v.items() if "sample" not in w}
-        samples = [x for w, x in v.items() if "sample" in w]
-        if not corners and not samples:
+        corners = {w: x for w, x in v.items() if "sample" not in w and "3sigma" not in w}
+        samples = [x for w, x in v.items() if "sample" in w and "3sigma" not in w]
+        bounds = [x for w, x in v.items() if "3sigma" in w]
+        if not corners and not samples and not bounds:
             lines.append("| %s | %s | %s | | | | | | not run | |" % (r["name"], r["figure"], limit(r)))
             continue
         cs = list(corners.values())
@@ -114,17 +125,19 @@ def figure_table(rows, vals, source):
         hi = max(cs) if cs else None
         typ = corners.get("tt")
         met = all((r.get("min") is None or x >= r["min"]) and (r.get("max") is None or x <= r["max"])
-                  for x in cs + samples)
-        if r.get("statistic"):
-            met_s = "see note"
-        else:
-            met_s = "yes" if met else "no"
+                  for x in cs + samples + bounds)
+        met_s = "yes" if met else "no"
         if r.get("stretch"):
             met_s += " (stretch)"
         spread = "%s to %s (%d)" % (fmt(min(samples)), fmt(max(samples)), len(samples)) if samples else ""
+        if bounds:
+            n = re.search(r"of (\d+) samples", " ".join(v))
+            spread = "mean ± 3 sigma %s to %s (%s samples)" % (fmt(min(bounds)), fmt(max(bounds)),
+                                                                n.group(1) if n else "?")
+        src = "model (against the extracted core)" if r["figure"].startswith("model.") else source
         lines.append("| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |" % (
             r["name"], r["figure"], limit(r), fmt(lo), fmt(typ), fmt(hi),
-            " ".join(w for w in CORNERS if w in corners), spread, met_s, source))
+            " ".join(w for w in CORNERS if w in corners), spread, met_s, src))
     return "\n".join(lines)
 
 
@@ -226,7 +239,7 @@ def main():
         vals = values(RUN)
         core_vals = values(CORE)
         model = {c: printed(os.path.join(RUN, "spec", "model", c, "command.log")) for c in CORNERS}
-        psrr = {c: printed(os.path.join(RUN, "spec", "psrr", c, "run.log")) for c in CORNERS}
+        psrr = {c: printed(os.path.join(PSRR, "spec", "psrr", c, "run.log")) for c in CORNERS}
         os.makedirs(PLOTS, exist_ok=True)
         fcs, nsamp = plot_response()
         plot_noise()
@@ -236,21 +249,30 @@ def main():
         return 1
     area = core_report["figures"].get("kuscap_core.area_um2")
     wiring = core_report["figures"].get("kuscap_core.wiring_fF")
-    off300 = os.path.join(ROOT, "build", "sweeps", "offset300.csv")
+    off300 = os.path.join(ROOT, "build", "sweeps", "offset300_samples.txt")
     if os.path.isfile(off300):
-        offs = []
-        with open(off300) as f:
-            for r in csv.DictReader(f):
-                if r.get("row") == "offset":
-                    offs.append(float(r["value"]))
-        if offs:
-            m = sum(offs) / len(offs)
-            sd = math.sqrt(sum((x - m) ** 2 for x in offs) / (len(offs) - 1))
-            off_text = ("`make offset300` (build/sweeps/offset300.csv): %d samples at tt on the "
-                        "extracted core, mean %.3f mV, sigma %.3f mV, mean ± 3 sigma %.2f to %.2f mV "
-                        "(limit ±20 mV)." % (len(offs), m, sd, m - 3 * sd, m + 3 * sd))
+        ok, bad = [], []
+        for line in open(off300):
+            p = line.split()
+            if not p or p[0].startswith("#"):
+                continue
+            if len(p) != 3 or p[1] == "none":
+                bad.append(p[0])
+            elif p[2] == "solved":
+                ok.append(float(p[1]))
+            else:
+                bad.append(p[0])
+        if len(ok) > 2:
+            m = sum(ok) / len(ok)
+            sd = math.sqrt(sum((x - m) ** 2 for x in ok) / (len(ok) - 1))
+            off_text = ("`make offset300` (build/sweeps/offset300_samples.txt, extracted core): of %d "
+                        "samples at tt, %d solved their operating point: mean %.3f mV, sigma %.3f mV, "
+                        "mean ± 3 sigma %.2f to %.2f mV (limit ±20 mV); %d did not (samples %s: "
+                        "ngspice fell back to its transient operating point, design note 26)."
+                        % (len(ok) + len(bad), len(ok), m, sd, m - 3 * sd, m + 3 * sd, len(bad),
+                           ", ".join(bad) or "none"))
         else:
-            off_text = "build/sweeps/offset300.csv holds no offset value."
+            off_text = "build/sweeps/offset300_samples.txt holds too few solved samples."
     else:
         off_text = ("Not in this build: `make offset300` was not run here; the README's review table "
                     "gives its last result.")
@@ -336,7 +358,7 @@ fast_hot (ff, 3.6 V, 70 C, bcs passives).
 
 Min and max over the three corners the row names; the mismatch column gives the
 spread of the fixed-seed samples at tt and their count. The offset row is judged
-as mean ± 3 sigma of its 30 samples (the spread column holds the two bounds).
+as mean ± 3 sigma of its samples (the spread column holds the two bounds).
 Unmet rows are listed in signoff/pending with their reasons.
 
 {table}
@@ -377,7 +399,7 @@ the model's with the fitted noise currents.
 
 {model_table}
 
-## Supply rejection (psrr bench, extracted core, signoff run)
+## Supply rejection (psrr bench, extracted core, `signoff sim` by make datasheet)
 
 Ripple on VDD with VREF held still, OUT over VDD in dB (negative is rejection); no
 row holds it.

@@ -226,7 +226,7 @@ schematic's network and the extracted core, DR6 and DR7 the extracted core.
 | DR3 | the loop flat at high frequency | otra_loop, buffer_loop and the port loop benches (whole chain); `make dr3`: 10 mV step, no overshoot at OUT or O, no ringing; Re Y(CX) | open: Re Y(CX) reaches −8.8 uS near 500 kHz (goal ≥ 0 from 1 Hz to 10 MHz); it no longer reaches OUT (stopband row met); margins met at every corner and crossing |
 | DR4 | one lumped R2 hides the line | `make dr4`: I(N)/V(O)·R2 up to 200 Hz within −0.22 % and −0.01 deg on the schematic's kuscap_net, within −0.31 % and −0.20 deg on the extracted core (every other port held) | closed at tt (goal ±1 %, ±1 deg), schematic and extracted |
 | DR5 | the buffer's load is not 5 pF | buffer_loop with the whole network: 80.7 deg worst | closed: no guard well; the buffer drives REF and the output pole |
-| DR6 | 30 samples misread the offset | `make offset300`: 300 samples at tt | open: 299 samples solved, sample 262's operating point failed, so no 300-sample statistic was printed |
+| DR6 | 30 samples misread the offset | `make offset300`: 300 samples at tt, extracted core | open: 297 samples solve, mean −0.199 mV, σ 0.190 mV, mean ± 3σ −0.77 to +0.37 mV; in 3 samples the operating point fails and ngspice falls back to its transient one (17.2 to 17.5 mV from that state; −5.31 to +5.26 mV over all 300); the benches now reject such runs (tools/op_check.sh, note 26) |
 | DR7 | noise hot with bcs passives | project row noise_hot: 9.43 uV at fast_hot (extracted core) | closed (10 uV limit) |
 | DR8 | R1 = 2 MOhm not taken | noise and attenuation rows together: 8.08 uV, 27.2 dB at tt with R1 = 1.5 MOhm | closed |
 | DR9 | abstol too coarse for nA ports | thd and offset run at abstol 1e-15; `make dr9`: 1e-15 against 1e-16 | closed: thd differs 0.0003 % (−90.175 against −90.175 dB), offset 0.004 % (schematic core without wire loads) |

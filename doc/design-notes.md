@@ -396,3 +396,21 @@ header says the cell run sets them.
 Also: the bench's first .noise ran 10 points a decade and integrated 7.63 uV
 at tt where the noise bench, at 40 points a decade, reads 8.11 uV: the same
 40 points are used now (8.11 uV; the fitted model 8.09 uV).
+
+## 26. Three of 300 offset samples started from ngspice's transient operating point
+
+What failed: `make offset300` on the extracted core (signoff sim, 300
+fixed-seed samples at tt) gave 297 samples within -0.79 to +0.27 mV and three
+(59, 107 and 117) at +17.2 to +17.5 mV; the 3-sigma statistic over all 300
+read -5.31 to +5.26 mV.
+Why: in those three samples Newton, gmin stepping and source stepping all
+failed, and ngspice started the transient from its own transient operating
+point ("Transient op started" in each log); the chain had not settled from
+that state after 20 ms. The figure is the simulator's, not the circuit's.
+Nothing in the offset bench noticed.
+Fix: the transient benches without an operating-point check of their own
+(offset, thd, supply, ceq) run tools/op_check.sh as their post script, which
+fails a run whose log shows the fallback; no run of the sign-off (every
+corner and the 30-sample rows) shows it. Over the 297 samples that solved:
+mean -0.199 mV, sigma 0.190 mV, mean +- 3 sigma -0.77 to +0.37 mV (from the
+samples' logs). What makes those three operating points fail was not traced.
