@@ -38,7 +38,7 @@ build/xschem/%.spice: cells/%.sch
 .spiceinit: $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 	cp $< $@
 
-sim: netlist layout
+sim: netlist layout model
 	tools/sim_tt.sh
 
 test: unit signoff

@@ -3,11 +3,13 @@
 # (with the mismatch samples of the rows that have them), through
 # `signoff sim signoff/kuscap.toml BENCH --corner tt`, four benches at a time.
 # Prints each bench's table of rows and figures and writes them all to
-# build/sim/table.md. Exits non-zero when a bench did not run or a row got no
-# value. This is a design run, not a sign-off: only `signoff run` signs off.
+# build/sim/table.md, then the rows missed (each listed in signoff/pending). Exits
+# non-zero when a bench did not run or a row got no value; a missed row alone is
+# printed, not a failed run. This is a design run, not a sign-off: only `signoff
+# run` signs off. psrr (no row) and the model bench run here too.
 set -u
 cd "$(dirname "$0")/.."
-benches=${*:-ac noise thd offset supply ceq otra_loop buffer_loop port_p_loop port_n_loop startup step ripple}
+benches=${*:-ac noise thd offset supply ceq otra_loop buffer_loop port_p_loop port_n_loop startup step ripple psrr model}
 mkdir -p build/sim
 rm -f build/sim/*.log build/sim/table.md
 printf '%s\n' $benches | xargs -P 4 -I{} sh -c \
