@@ -1,15 +1,18 @@
 """Tests of tools/corner.py, the -3 dB corner of an ngspice .ac record.
 
-Inputs (tests/cases/corner_*) are ngspice 45's own wrdata and raw files of
-small RC decks, and cases derived from them, all made by
-tests/cases/make_corner_cases.py (its docstring lists them). The expected
-corners come from the nominal R and C, not from the script.
+Inputs are ngspice 45's own wrdata and raw files of small RC decks, and cases
+derived from them, all made by tests/cases/make_corner_cases.py (its docstring
+lists them), which this module runs into a fresh temporary folder when it is
+loaded (simulation output is not committed); if that fails, the module fails to
+load and the tests fail. The expected corners come from the nominal R and C, not
+from the script.
 """
 import math
 import os
 import re
 import subprocess
 import sys
+import tempfile
 
 import pytest
 
@@ -18,7 +21,12 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import corner  # noqa: E402
 
-CASES = os.path.join(HERE, "cases")
+CASES = tempfile.mkdtemp(prefix="kuscap_corner_cases_")
+_made = subprocess.run([sys.executable, os.path.join(HERE, "cases", "make_corner_cases.py"), CASES],
+                       capture_output=True, text=True)
+if _made.returncode != 0:
+    raise RuntimeError("tests/cases/make_corner_cases.py failed (exit %d): %s"
+                       % (_made.returncode, (_made.stderr or _made.stdout).strip()[-2000:]))
 R, C = 10e3, 100e-9
 FC = 1 / (2 * math.pi * R * C)  # 159.155 Hz
 TOL = 0.005  # 0.5 %

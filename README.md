@@ -109,7 +109,8 @@ transistors'; the model then carries a 10 s synthetic ECG (tools/ecg.py)
 against an ideal first-order filter at its own corner. Its fitted parameters
 at every corner are in doc/datasheet.md. tools/corner.py reads ngspice wrdata
 and raw records; its tests (tests/test_corner.py, on cases that
-tests/cases/make_corner_cases.py makes with ngspice) check a known RC within
+tests/cases/make_corner_cases.py makes with ngspice into a temporary folder at each
+test run: simulation output is not committed) check a known RC within
 0.5 %, catch a doubled R, take both sweep orders, and reject a missing, a
 garbled and a truncated file with no figure; one case is a listed miss (a
 wrdata file of two real vectors without names reads as one complex vector:
