@@ -96,7 +96,7 @@ dr4: netlist lvs | build/design
 	$(NGSPICE) benches/design/dr4_net.sp | tee build/design/dr4.log | grep "^dr4\|ERROR"
 	sed 's/^\(\.subckt kuscap_core .*\)$$/\1 n/' build/extracted/kuscap_core.spice > build/design/kuscap_core_n.spice
 	@grep -q "^\.subckt kuscap_core .* n$$" build/design/kuscap_core_n.spice || { echo "dr4: no kuscap_core in the extraction"; exit 1; }
-	$(NGSPICE) benches/design/dr4_core.sp | tee build/design/dr4_core.log | grep "^dr4\|ERROR"
+	$(NGSPICE) benches/design/dr4_core.sp | tee build/design/dr4_core.log | grep "^dr4\|ERROR" | sed "s/^/extracted core: /"
 
 # DR9: thd and offset at abstol 1e-15 (as signed off) and 1e-16, at tt.
 dr9: netlist | build/design

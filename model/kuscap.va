@@ -16,39 +16,40 @@
 //   VDD --(idd)-- VSS                               the supply current
 //   IBIAS --[rib]--(vib)-- VSS                      the bias input, where a diode would sit
 //
-// Parameters, their units, and the block run that sets each one (the fitting bench sets
-// them per corner; the defaults are typical, tt):
-//   rs    [Ohm]      series resistor IN to CX: the kuscap_rs cell alone at the corner
-//                    (its three rppd segments), typ 487 kOhm; with its thermal noise 4kT/rs
-//   ceq   [F]        emulated capacitance at CX: the ceq bench's run (Im Y(CX) at 50 Hz on
-//                    kuscap_core with the buffer), typ 2.0 nF
-//   rf    [Ohm]      resistance in series with ceq, the fade of the emulated capacitor above
-//                    a few kHz: the ac run of Y(CX) (where Re Z(CX) flattens), typ 15.9 kOhm
-//                    (1/(2 pi rf ceq) = 5 kHz)
-//   gp    [S]        loss conductance CX to VREF: Re Y(CX) at low frequency from the same
-//                    ac run, typ 1 nS
+// Parameters, their units, and the run that sets each one at a corner. The model bench
+// (tools/model_bench.py) fits them from short runs of the transistors at that corner:
+// transistors.sp, the whole chain in the bench fixture with a 0 V ammeter between Rs and
+// CX (op, ac, .noise), and outpole.sp, the kuscap_out cell alone. The defaults are typical
+// values for a model run by hand (make model_tt).
+//   rs    [Ohm]      series resistor IN to CX: Re (V(IN) - V(CX)) / I(Rs) at 1 Hz in the
+//                    chain's ac, typ 487 kOhm; with its thermal noise 4kT/rs
+//   ceq   [F]        emulated capacitance at CX: from Y(CX) = I(Rs) / V(CX) at the chain's
+//                    own -3 dB corner, with gp and cpar taken off, 1/(Y - gp - j w cpar) =
+//                    rf + 1/(j w ceq); typ 2.0 nF
+//   rf    [Ohm]      resistance in series with ceq, the emulated capacitor's fade above a
+//                    few kHz: the real part of the same 1/(Y - gp - j w cpar) (floored at
+//                    1 Ohm), typ 15.9 kOhm (1/(2 pi rf ceq) = 5 kHz)
+//   gp    [S]        loss conductance CX to VREF: Re Y(CX) at 1 Hz (floored at 0), typ 1 nS
 //   cpar  [F]        capacitance at CX that does not fade (wire, Rs's body, the buffer's
-//                    input): Im Y(CX) above the fade in the same ac run, typ 50 fF
-//   inw   [A^2/Hz]   white part of the core's noise current at CX into VREF: the noise
-//                    run of the core (current noise at CX, above the flicker corner),
-//                    typ 1.3e-24 (1.1 pA/rtHz)
-//   infl  [A^2/Hz]   flicker part of the same noise current, its density at 1 Hz, slope 1/f:
-//                    the same noise run at low frequency, typ 6.5e-24 (flicker corner
-//                    about 5 Hz). Named infl because inf is a reserved word of Verilog-A.
-//                    The defaults give about 7.6 uV of the noise bench's 8.08 uV
-//                    (0.5 to 250 Hz at tt), the rest being rs and ro.
-//   vos   [V]        the buffer's offset as seen at OUT: the offset bench (out_mv at the
-//                    corner), typ 0 V
-//   ro    [Ohm]      output pole's resistor REF to OUT: the kuscap_out cell alone (RO),
-//                    typ 1.5 MOhm; with its thermal noise 4kT/ro
-//   co    [F]        output pole's capacitor OUT to VREF: the kuscap_out cell alone (CO),
-//                    typ 50 pF
+//                    input): not fitted, the default 50 fF is used
+//   inw   [A^2/Hz]   white part of the core's noise current at CX into VREF, and
+//   infl  [A^2/Hz]   its flicker part, the density at 1 Hz, slope 1/f: a least-squares fit
+//                    of the model's own OUT noise density to the chain's .noise from 0.5 to
+//                    250 Hz (the density is linear in both); typ 1.3e-24 (1.1 pA/rtHz) and
+//                    6.5e-24 (flicker corner about 5 Hz). Named infl because inf is a
+//                    reserved word of Verilog-A.
+//   vos   [V]        the offset as seen at OUT: V(OUT) - V(IN) at the chain's operating
+//                    point, typ 0 V
+//   ro    [Ohm]      output pole's resistor REF to OUT, and
+//   co    [F]        its capacitor OUT to VREF: the kuscap_out cell alone,
+//                    Z = ro + 1/(j w co) at 1 kHz, typ 1.5 MOhm (with its thermal noise
+//                    4kT/ro) and 50 pF
 //   idd   [A]        supply current VDD to VSS, the bench's 1 uA bias not included: the
-//                    supply bench (idd_ua less the 1 uA), typ 25 uA
+//                    chain's operating point, typ 25 uA
 //   vib   [V]        IBIAS to VSS voltage where the line through the bias input's operating
-//                    point crosses zero current: the kuscap_bias cell alone at 1 uA and
-//                    at a second current (V(IBIAS) and its slope), typ 0.6 V
-//   rib   [Ohm]      small-signal resistance IBIAS to VSS at 1 uA: the same run, typ 100 kOhm
+//                    point crosses zero current, and
+//   rib   [Ohm]      its slope: the chain's operating point at 1 uA and at 1.1 uA into
+//                    IBIAS, typ 0.6 V and 100 kOhm
 //
 // rf, rs, ro and rib divide: each must be above zero (the ranges below say so). Noise
 // comes from rs, ro and the core's noise current only; rf and gp are fitted elements

@@ -362,6 +362,10 @@ Moved by the layout: step_tail at slow_cold fell from 27.6 to 0.07 mV (from
 the solved operating point; 934 mV from the ramped state), and startup_ports
 rose from 286.6 to 373.8 mV: the drawn junctions put VP further from P at
 ss, 0 C. Both stay listed (note 14).
+Also failed on the way: DR2 through `signoff sim ... noise --schematic` stopped
+with a .nodeset syntax error, since the fixture now guesses the extracted
+core's net names, which the schematic core lacks. DR2 now runs benches/noise.sp
+with plain ngspice on the schematic's fixture (make dr2), at tt and slow_cold.
 
 ## 24. The model: a reserved word, the wrong kit's models, a step at t = 0
 
@@ -414,3 +418,17 @@ fails a run whose log shows the fallback; no run of the sign-off (every
 corner and the 30-sample rows) shows it. Over the 297 samples that solved:
 mean -0.199 mV, sigma 0.190 mV, mean +- 3 sigma -0.77 to +0.37 mV (from the
 samples' logs). What makes those three operating points fail was not traced.
+
+## 27. The corner script's test cases were simulation output in git
+
+What failed: tests/cases/ held ngspice's own raw (ASCII and binary) and wrdata
+files of the corner script's RC decks, about 140 KB, named *.raw.txt and
+*.raw.bin so that the project's .gitignore of *.raw let them in.
+Why: the cases were made once by the generator and committed like the noise
+cases, which are short text written by their generator, not simulation output.
+Fix: tests/test_corner.py runs tests/cases/make_corner_cases.py into a fresh
+temporary folder when it loads (ngspice is a tool CI already checks for); if
+the generator fails, the tests fail. Only the generator is committed.
+Also: signoff run leaves out a bench that no row uses ("not run, as no row
+uses them: psrr"), so make datasheet runs the psrr bench itself with signoff
+sim before it writes the datasheet.
