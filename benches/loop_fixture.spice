@@ -26,4 +26,6 @@ xcload out 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
 + v(xbuf.n1)={vdd/2-0.76} v(xbuf.n2)={vdd/2-1.08} v(xbuf.tail)={vdd/2+0.88}
 * Newton needs more iterations and gentler gmin steps than the defaults for the
 * pseudo-resistors' exponential law near zero bias (design note 5)
-.options itl1=1000 gminfactor=2
+* noopiter: no plain Newton from the guesses; gmin stepping first, which finds the state
+* where plain Newton failed at slow_cold with the larger port pairs (design note 30)
+.options itl1=5000 gminfactor=2 noopiter

@@ -55,31 +55,32 @@ C {devices/lab_pin.sym} -880 -30 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} -920 0 0 0 {name=l14 lab=IB}
 C {devices/lab_pin.sym} -880 30 0 1 {name=l15 lab=CSP}
 C {devices/lab_pin.sym} -880 0 0 1 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} -900 150 0 0 {name=M1P l=8u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {M1P 80u/8u: REF side of the pair; 640 um2 of gate for flicker
-(0.13 uV/rtHz at 100 Hz for 160 um2 measured here, so about 0.07 at 640 um2);
-W/L = 10 keeps it near weak inversion at 2 uA for the most gm; well tied to CSP} -860 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -900 150 0 0 {name=M1P l=8u w=480u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {M1P 480u/8u: REF side of the pair; 3840 um2 of gate for flicker: the N pair's
+flicker over R2 sets the port current noise at 1 Hz (DR1: 4.5 fA/rtHz; 640 um2 gave
+11.5, design note 28); W/L = 60 is deep weak inversion at 2 uA, gm near 60 uS; 16 fingers of 30u
+(drawn in two rows: the latch-up rule's 20 um to a well tie); well tied to CSP} -860 100 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -880 120 0 1 {name=l17 lab=CSP}
 C {devices/lab_pin.sym} -920 150 0 0 {name=l18 lab=REF}
 C {devices/lab_pin.sym} -880 180 0 1 {name=l19 lab=D1P}
 C {devices/lab_pin.sym} -880 150 0 1 {name=l20 lab=CSP}
-C {sg13g2_pr/sg13_hv_pmos.sym} -600 150 0 0 {name=M2P l=8u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {M2P 80u/8u: P side of the pair, matched to M1P; its gate is the only
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 150 0 0 {name=M2P l=8u w=480u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {M2P 480u/8u: P side of the pair, matched to M1P; its gate is the only
 device terminal on P, so no bias current reaches the port} -560 100 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -580 120 0 1 {name=l21 lab=CSP}
 C {devices/lab_pin.sym} -620 150 0 0 {name=l22 lab=P}
 C {devices/lab_pin.sym} -580 180 0 1 {name=l23 lab=VPO}
 C {devices/lab_pin.sym} -580 150 0 1 {name=l24 lab=CSP}
-C {sg13g2_pr/sg13_hv_nmos.sym} -900 300 0 0 {name=M3P l=20u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {M3P 16u/20u: mirror diode at 2 uA; long so its gm stays under the pair's, and
-320 um2 of gate for its flicker noise (the largest port share, DR2); Vgs about
-0.9 V leaves room to VP} -860 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -900 300 0 0 {name=M3P l=40u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M3P 16u/40u: mirror diode at 2 uA; its input-referred flicker power falls as
+1/L^2 (gm3^2 / W L), so L = 40u leaves about a quarter of 20u's (DR1, DR2, note 28);
+Vgs about 1.0 V leaves room to VP} -860 250 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -880 270 0 1 {name=l25 lab=D1P}
 C {devices/lab_pin.sym} -920 300 0 0 {name=l26 lab=D1P}
 C {devices/lab_pin.sym} -880 330 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} -880 300 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -600 300 0 0 {name=M4P l=20u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {M4P 16u/20u: mirror output, matched to M3P} -560 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 300 0 0 {name=M4P l=40u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M4P 16u/40u: mirror output, matched to M3P} -560 250 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -580 270 0 1 {name=l29 lab=VPO}
 C {devices/lab_pin.sym} -620 300 0 0 {name=l30 lab=D1P}
 C {devices/lab_pin.sym} -580 330 0 1 {name=l31 lab=VSS}
@@ -125,26 +126,26 @@ C {devices/lab_pin.sym} -880 520 0 1 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} -920 550 0 0 {name=l46 lab=IB}
 C {devices/lab_pin.sym} -880 580 0 1 {name=l47 lab=CSN}
 C {devices/lab_pin.sym} -880 550 0 1 {name=l48 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} -900 700 0 0 {name=M1N l=8u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {M1N 80u/8u: as M1P} -860 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -900 700 0 0 {name=M1N l=8u w=480u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {M1N 480u/8u: as M1P} -860 650 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -880 670 0 1 {name=l49 lab=CSN}
 C {devices/lab_pin.sym} -920 700 0 0 {name=l50 lab=REF}
 C {devices/lab_pin.sym} -880 730 0 1 {name=l51 lab=D1N}
 C {devices/lab_pin.sym} -880 700 0 1 {name=l52 lab=CSN}
-C {sg13g2_pr/sg13_hv_pmos.sym} -600 700 0 0 {name=M2N l=8u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {M2N 80u/8u: as M2P, gate on N} -560 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 700 0 0 {name=M2N l=8u w=480u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {M2N 480u/8u: as M2P, gate on N} -560 650 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -580 670 0 1 {name=l53 lab=CSN}
 C {devices/lab_pin.sym} -620 700 0 0 {name=l54 lab=N}
 C {devices/lab_pin.sym} -580 730 0 1 {name=l55 lab=VNO}
 C {devices/lab_pin.sym} -580 700 0 1 {name=l56 lab=CSN}
-C {sg13g2_pr/sg13_hv_nmos.sym} -900 850 0 0 {name=M3N l=20u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {M3N 16u/20u: as M3P} -860 800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -900 850 0 0 {name=M3N l=40u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M3N 16u/40u: as M3P} -860 800 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -880 820 0 1 {name=l57 lab=D1N}
 C {devices/lab_pin.sym} -920 850 0 0 {name=l58 lab=D1N}
 C {devices/lab_pin.sym} -880 880 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} -880 850 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -600 850 0 0 {name=M4N l=20u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {M4N 16u/20u: as M4P} -560 800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -600 850 0 0 {name=M4N l=40u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {M4N 16u/40u: as M4P} -560 800 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -580 820 0 1 {name=l61 lab=VNO}
 C {devices/lab_pin.sym} -620 850 0 0 {name=l62 lab=D1N}
 C {devices/lab_pin.sym} -580 880 0 1 {name=l63 lab=VSS}

@@ -46,8 +46,9 @@ Where it stands: closed. The port amplifiers' outputs are ports of kuscap_otra
 (VPO, VNO) joined to what they drive (VP, VN) in kuscap_core, so the loop
 fixture cuts them apart; benches/port_p_loop.sp and benches/port_n_loop.sp take
 the return ratio there and kick the closed loop (design note 18). The project
-rows ``port_p_pm`` and ``port_n_pm`` (45 deg) read 66.6 and 55.2 deg at worst over
-the sign-off corners (signoff sim, schematic).
+rows ``port_p_pm`` and ``port_n_pm`` (45 deg) read 63.7 and 52.0 deg at worst over
+the sign-off corners (signoff run of kuscap.toml, extracted core, with the port
+amplifiers of design note 28).
 
 Case 4: no cell covered the assembled core
 ------------------------------------------

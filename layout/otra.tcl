@@ -9,9 +9,11 @@
 #   the same wiring. Devices are listed from the channel outward; columns (source/drain) and
 #   fingers likewise.
 # Matching:
-#   M1/M2 (each port): 8 units of 2 fingers sharing a drain, A B B A B A A B outward:
-#     common centroid, and each device has one end of the row.
-#   M3/M4 (each port): 4 single fingers A B B A around common sources.
+#   M1/M2 (each port): two rows of 8 units of 2 fingers sharing a drain, A B B A B A A B
+#     outward over its complement B A A B A B B A: common centroid in each row's pair of
+#     halves and across the two rows; each device has one end of each row.
+#   M3/M4 (each port): 2 single fingers a row, A B over B A about the common source:
+#     a 2 x 2 common centroid (L = 40u is too long for four fingers in one row).
 #   M5/M6: the same A B B A B A A B in each half, mirrored: common centroid over 16 units;
 #     a dummy finger (gate and both sides on CSG: shorted) at each end of each half.
 #   M7/M8, MTP/MTN, MB0/MB1: mirror images about the channel, next to it.
@@ -50,9 +52,16 @@ proc pairs {pat s dA gA dB gB {dum ""}} {
 proc mosdev {name t w l bulk cols gates} { list $name $t $w $l $bulk $cols $gates }
 
 set pat ABBABAAB
+set patc BAABABBA
 foreach s {P N} {
-    set pair($s) [mosdev M1${s}_M2$s p 10 8 CS$s {*}[pairs $pat CS$s D1$s REF V${s}O $s]]
-    set mir($s)  [mosdev M3${s}_M4$s n 8 20 VSS [list D1$s VSS V${s}O VSS D1$s] [list D1$s D1$s D1$s D1$s]]
+    # the pair in two rows of 30u fingers (a 60u finger leaves its middle more than 20 um
+    # from the ring's well tie: latch-up rule LU.a); the second row's pattern is the
+    # first's complement, so the two rows together are a common centroid again
+    set paira($s) [mosdev M1${s}_M2${s}a p 30 8 CS$s {*}[pairs $pat CS$s D1$s REF V${s}O $s]]
+    set pairb($s) [mosdev M1${s}_M2${s}b p 30 8 CS$s {*}[pairs $patc CS$s D1$s REF V${s}O $s]]
+    # the mirror in two rows, A B over B A about their common source: common centroid
+    set mira($s) [mosdev M3${s}_M4${s}a n 8 40 VSS [list D1$s VSS V${s}O] [list D1$s D1$s]]
+    set mirb($s) [mosdev M3${s}_M4${s}b n 8 40 VSS [list V${s}O VSS D1$s] [list D1$s D1$s]]
 }
 set rows [list \
   [list \
@@ -62,8 +71,10 @@ set rows [list \
           [mosdev MRCP p 2 1 P {P PM} PM] [mosdev MRDP p 2 1 PM {PM P} P]] \
     [list [mosdev M8 p 2 8 VDD {VDD X1} D5] [mosdev MTN p 5 4 VDD {VDD CSN VDD CSN VDD} {IB_OTRA IB_OTRA IB_OTRA IB_OTRA}] \
           [mosdev MB1 p 5 4 VDD {VDD NB} IB_OTRA] [mosdev M9 p 8 4 VDD {VDD OD VDD} {X1 X1}]]] \
-  [list [list $pair(P)] [list $pair(N)]] \
-  [list [list $mir(P)] [list $mir(N)]] \
+  [list [list $paira(P)] [list $paira(N)]] \
+  [list [list $pairb(P)] [list $pairb(N)]] \
+  [list [list $mira(P)] [list $mira(N)]] \
+  [list [list $mirb(P)] [list $mirb(N)]] \
   [list \
     [list [mosdev M5_M6a n 10 4 VSS {*}[pairs $pat CSG D5 VP X1 VN CSG]] \
           [mosdev MTG n 3 4 VSS {CSG VSS} NB] [mosdev MB2 n 5 4 VSS {VSS NB} NB]] \

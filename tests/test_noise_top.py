@@ -83,3 +83,25 @@ def test_no_argument_and_no_signoff_dir_fails():
     out = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "noise_top.py")],
                          capture_output=True, text=True, env=env)
     assert out.returncode == 1
+
+
+def test_spot_share_is_referred_to_the_input():
+    # gain = onoise / inoise = 3e-7 / 1e-9 = 300; xa and xb give rss(1e-7, 2e-7) at OUT
+    spots = noise_top.spot_share(case("noise_known.txt"), r"\.x[ab]\.", [25.0, 100.0])
+    assert [f for f, _ in spots] == [25.0, 100.0]
+    for _, x in spots:
+        assert x == pytest.approx((1e-14 + 4e-14) ** 0.5 / 300.0, rel=1e-9)
+
+
+def test_spot_off_the_grid_fails():
+    with pytest.raises(ValueError):
+        noise_top.spot_share(case("noise_known.txt"), r"\.x[ab]\.", [30.0])
+
+
+def test_cli_spot_lines_and_bad_flag():
+    out = run(case("noise_known.txt"), "0", r"\.xa\.", "--spot", "50")
+    assert out.returncode == 0
+    assert out.stdout.splitlines()[-1] == r"spot \.xa\. at 50 : 3.333e-10"
+    bad = run(case("noise_known.txt"), "0", r"\.xa\.", "--spots", "50")
+    assert bad.returncode == 1
+    assert "ERROR" in bad.stderr

@@ -267,10 +267,13 @@ def main():
             sd = math.sqrt(sum((x - m) ** 2 for x in ok) / (len(ok) - 1))
             off_text = ("`make offset300` (build/sweeps/offset300_samples.txt, extracted core): of %d "
                         "samples at tt, %d solved their operating point: mean %.3f mV, sigma %.3f mV, "
-                        "mean ± 3 sigma %.2f to %.2f mV (limit ±20 mV); %d did not (samples %s: "
-                        "ngspice fell back to its transient operating point, design note 26)."
-                        % (len(ok) + len(bad), len(ok), m, sd, m - 3 * sd, m + 3 * sd, len(bad),
-                           ", ".join(bad) or "none"))
+                        "mean ± 3 sigma %.2f to %.2f mV (limit ±20 mV)"
+                        % (len(ok) + len(bad), len(ok), m, sd, m - 3 * sd, m + 3 * sd))
+            if bad:
+                off_text += ("; %d did not (samples %s: ngspice fell back to its transient "
+                             "operating point, design note 26)." % (len(bad), ", ".join(bad)))
+            else:
+                off_text += "; none fell back to ngspice's transient operating point (design note 30)."
         else:
             off_text = "build/sweeps/offset300_samples.txt holds too few solved samples."
     else:

@@ -14,9 +14,14 @@ Why not ngspice's own noise2 per-device totals: in ngspice 45 they read about
 1.6 times the integral of the device's own spectrum for the kit's rhigh units
 (doc/design-notes.md), while the total agrees.
 
-Usage: noise_top.py [RAWFILE [N [REGEX]]]   (exit 1 on a missing or garbled file)
+Usage: noise_top.py [RAWFILE [N [REGEX [--spot F1,F2,...]]]]
+(exit 1 on a missing or garbled file)
 With REGEX it also prints 'share REGEX : VRMS', the rss of the listed devices
 whose names match REGEX (Python re.search), and fails when none match.
+With --spot it also prints, at each frequency Fk of the run (Hz, within 0.1 %),
+'spot REGEX at Fk : X', the rss of those devices' output densities divided by
+the run's gain there (onoise_spectrum over inoise_spectrum): their share
+referred to the run's input source, in its unit per rtHz.
 With no RAWFILE it reads $SIGNOFF_DIR/noise_spectra.raw, as the noise
 bench's post script.
 """
@@ -102,6 +107,32 @@ def share(values, pattern):
     return sum(v * v for v in hits) ** 0.5
 
 
+def spot_share(path, pattern, freqs):
+    """[(f, referred density)] of the devices matching pattern at each f in freqs."""
+    names, data = read_ascii_raw(path)
+    if "inoise_spectrum" not in data or "onoise_spectrum" not in data:
+        raise ValueError("no inoise_spectrum or onoise_spectrum vector")
+    freq = data[names[0]]
+    devices = [n[len("onoise_"):] for n in names
+               if n.startswith("onoise_") and n != "onoise_spectrum"]
+    own = set(devices)
+    hits = [d for d in devices if re.search(pattern, d)
+            and not any(d != o and d.startswith(o + "_") for o in own)]
+    if not hits:
+        raise ValueError("no device matches %r" % pattern)
+    out = []
+    for f in freqs:
+        k = min(range(len(freq)), key=lambda i: abs(freq[i] - f))
+        if abs(freq[k] - f) > 1e-3 * f:
+            raise ValueError("no point at %g Hz" % f)
+        if data["inoise_spectrum"][k] <= 0:
+            raise ValueError("zero input-referred density at %g Hz" % f)
+        gain = data["onoise_spectrum"][k] / data["inoise_spectrum"][k]
+        dens = sum(data["onoise_" + d][k] ** 2 for d in hits) ** 0.5
+        out.append((f, dens / gain))
+    return out
+
+
 def main(argv):
     if len(argv) < 2:
         if not os.environ.get("SIGNOFF_DIR"):
@@ -109,7 +140,12 @@ def main(argv):
             return 1
         argv = [argv[0], os.path.join(os.environ["SIGNOFF_DIR"], "noise_spectra.raw")]
     count = int(argv[2]) if len(argv) > 2 else 5
+    spots = None
     try:
+        if len(argv) > 4:
+            if argv[4] != "--spot" or len(argv) != 6:
+                raise ValueError("expected --spot F1,F2,... after REGEX")
+            spots = spot_share(argv[1], argv[3], [float(f) for f in argv[5].split(",")])
         values = device_totals(argv[1])
         ranked = rank(values, count)
         part = share(values, argv[3]) if len(argv) > 3 else None
@@ -120,6 +156,8 @@ def main(argv):
         print("contrib %s : %.4g" % (dev, vrms))
     if part is not None:
         print("share %s : %.4g" % (argv[3], part))
+    for f, x in spots or []:
+        print("spot %s at %g : %.4g" % (argv[3], f, x))
     return 0
 
 

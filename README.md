@@ -65,40 +65,40 @@ the verdict (see Sign-off). Corners: tt
 |---|---|---|---|---|---|---|---|
 | corner | ac.corner_hz | 110 to 230 Hz | 153.8 | 124.2 | 194.4 | yes | extracted core |
 | corner (kuscap_core.toml) | ac.corner_hz | 110 to 230 Hz | 153.8 | 124.2 | 194.4 | yes | extracted core |
-| passband_loss | ac.loss_10hz_db | ≤ 0.5 dB | 0.020 | 0.029 | −0.011 | yes | extracted core |
+| passband_loss | ac.loss_10hz_db | ≤ 0.5 dB | 0.019 | 0.028 | −0.013 | yes | extracted core |
 | attenuation | ac.atten_2k_db | ≥ 17 dB | 27.5 | 29.7 | 24.3 | yes | extracted core |
 | stopband (project) | ac.stop_db, 2 kHz to 10 MHz | ≥ 17 dB | 27.5 | 29.7 | 24.3 | yes | extracted core |
-| noise | noise.out_uv | ≤ 10 uV | 8.11 | 7.52 | (not named) | yes | extracted core |
-| noise_hot (project, DR7) | noise.out_uv | ≤ 10 uV | | | 9.43 | yes | extracted core |
-| noise_stretch (stretch) | noise.out_uv | ≤ 6 uV | 8.11 | 7.52 | (not named) | no | extracted core |
-| noise_wideband (project, stretch) | noise.out_wide_uv, 0.5 Hz to 10 MHz | ≤ 29 uV | 19.6 | 16.6 | (25.1, not named) | yes | extracted core |
-| thd | thd.thd_db | ≤ −46 dB | −82.7 | −81.0 | −60.5 | yes | extracted core |
-| thd_mismatch (project) | thd.thd_db, 30 samples at tt | ≤ −46 dB | −91.4 to −87.0 | | | yes | extracted core |
-| offset | offset.out_mv, 3σ of 30 samples | ±20 mV | −0.76 to +0.37 | | | yes | extracted core |
+| noise | noise.out_uv | ≤ 10 uV | 7.64 | 6.99 | (not named) | yes | extracted core |
+| noise_hot (project, DR7) | noise.out_uv | ≤ 10 uV | | | 8.99 | yes | extracted core |
+| noise_stretch (stretch) | noise.out_uv | ≤ 6 uV | 7.64 | 6.99 | (not named) | no | extracted core |
+| noise_wideband (project, stretch) | noise.out_wide_uv, 0.5 Hz to 10 MHz | ≤ 29 uV | 18.1 | 15.3 | (not named) | yes | extracted core |
+| thd | thd.thd_db | ≤ −46 dB | −91.2 | −91.7 | −60.6 | yes | extracted core |
+| thd_mismatch (project) | thd.thd_db, 30 samples at tt | ≤ −46 dB | −92.9 to −86.0 | | | yes | extracted core |
+| offset | offset.out_mv, 3σ of 30 samples | ±20 mV | −0.53 to +0.19 | | | yes | extracted core |
 | supply | supply.idd_ua | ≤ 40 uA | 22.2 | | | yes | extracted core |
-| corner_mismatch (stretch) | ac.corner_hz, 30 samples | 150 to 170 Hz | 153.5 to 154.0 | | | yes | extracted core |
-| function_typ | ceq.ceq_nf | 1.9 to 2.1 nF | 2.014 | | | yes | extracted core |
-| function | ceq.ceq_nf | 1.7 to 2.3 nF | 2.014 | 2.235 | 1.793 | yes | extracted core |
-| otra_pm | otra_loop.pm_deg | ≥ 45 deg | 66.4 | 76.5 | 51.9 | yes | extracted core |
-| buffer_pm | buffer_loop.pm_deg (at REF) | ≥ 45 deg | 84.3 | 84.2 | 78.1 | yes | extracted core |
-| port_p_pm (project) | port_p_loop.pm_deg | ≥ 45 deg | 70.8 | 64.2 | 75.1 | yes | extracted core |
-| port_n_pm (project) | port_n_loop.pm_deg | ≥ 45 deg | 59.0 | 58.7 | 59.6 | yes | extracted core |
-| startup | startup.settle_ms | ≤ 50 ms | 1.03 | 0.82 | 1.77 | yes | extracted core |
-| startup_state (project) | startup.state_err_mv | ≤ 5 mV | 0.110 | 0.289 | 1.020 | yes | extracted core |
-| startup_supply (project) | startup.idd_err_pct | ≤ 5 % | 0.017 | 0.047 | 0.009 | yes | extracted core |
-| startup_ports (project) | startup.port_err_mv | ≤ 100 mV | 143.7 | 373.8 | 107.2 | no | extracted core |
-| step_tail (project) | step.tail_mv | ≥ 150 mV | 213.4 | 0.07 | 513.6 | no | extracted core |
-| ripple (project) | ripple.vss_rej_db at 50 Hz | ≥ 40 dB | 54.3 | 45.3 | 52.0 | yes | extracted core |
-| model_corner | model.corner_err_pct | ±5 % | −0.006 | −0.006 | −0.007 | yes | model against the extracted core |
+| corner_mismatch (stretch) | ac.corner_hz, 30 samples | 150 to 170 Hz | 153.5 to 154.1 | | | yes | extracted core |
+| function_typ | ceq.ceq_nf | 1.9 to 2.1 nF | 2.015 | | | yes | extracted core |
+| function | ceq.ceq_nf | 1.7 to 2.3 nF | 2.015 | 2.236 | 1.793 | yes | extracted core |
+| otra_pm | otra_loop.pm_deg | ≥ 45 deg | 69.9 | 80.0 | 55.3 | yes | extracted core |
+| buffer_pm | buffer_loop.pm_deg (at REF) | ≥ 45 deg | 75.2 | 78.3 | 68.6 | yes | extracted core |
+| port_p_pm (project) | port_p_loop.pm_deg | ≥ 45 deg | 65.3 | 64.9 | 63.7 | yes | extracted core |
+| port_n_pm (project) | port_n_loop.pm_deg | ≥ 45 deg | 53.5 | 54.8 | 52.0 | yes | extracted core |
+| startup | startup.settle_ms | ≤ 50 ms | 1.22 | 0.76 | 1.74 | yes | extracted core |
+| startup_state (project) | startup.state_err_mv | ≤ 5 mV | 0.014 | 0.051 | 0.040 | yes | extracted core |
+| startup_supply (project) | startup.idd_err_pct | ≤ 5 % | 0.0006 | 0.015 | 0.0005 | yes | extracted core |
+| startup_ports (project) | startup.port_err_mv | ≤ 100 mV | 22.8 | 206.4 | 5.1 | no | extracted core |
+| step_tail (project) | step.tail_mv | ≥ 150 mV | 278.2 | 8.9 | 514.3 | no | extracted core |
+| ripple (project) | ripple.vss_rej_db at 50 Hz | ≥ 40 dB | 54.0 | 45.1 | 52.0 | yes | extracted core |
+| model_corner | model.corner_err_pct | ±5 % | −0.006 | −0.006 | −0.006 | yes | model against the extracted core |
 | model_ecg | model.ecg_err_pct | ≤ 2 % | 0.51 | 0.57 | 0.42 | yes | model |
 
 The step bench also prints the output's largest deviation from a first-order
-filter at the chain's own corner during a 0.5 V step (glitch_mv): 24.9, 64.6
-and 27.3 mV at tt, slow_cold and fast_hot (at slow_cold the largest is in the
-run from the ramped state, whose OUT is still 24 mV off 20 ms after the ramp).
-The largest step handled without starving the gain stage is not yet
-established: a 0.5 V step from the solved operating point at slow_cold takes the
-tail node to 0.07 mV (row step_tail, listed; 934 mV from the ramped state).
+filter at the chain's own corner during a 0.5 V step (glitch_mv): 23.7, 40.0
+and 27.4 mV at tt, slow_cold and fast_hot (the larger of the runs from the
+operating point and from the ramped state). The largest step handled without
+starving the gain stage is not yet established: a 0.5 V step from the solved
+operating point at slow_cold takes the tail node to 8.9 mV (row step_tail,
+listed; 300.6 mV from the ramped state).
 
 The model rows come from the model bench (tools/model_bench.py, a command
 bench): at each corner it runs the extracted core and the blocks briefly (op,
@@ -203,15 +203,17 @@ layers Magic leaves out of rhigh (layout/gds_fix.py). 594.4 x 341.9 um
 308.85 um segments a unit), R1's four units at the centroid, R2's 25 mirrored
 about it, shorted dummies and a p+ ring on VSS at the ends; Cs, CFP and CFN are
 57.7 um MIM units in mirrored columns (N S P | P S N) with dummy strips tied to
-VSS; the OTRA's pairs are common-centroid rows (A B B A B A A B), the P and N
-ports drawn alike and mirrored. Its ports, labelled on metal at the top edge,
+VSS; the OTRA's pairs are common-centroid rows (A B B A B A A B); each port's
+input pair is two such rows of 30 um fingers, the second row's pattern the
+first's complement, and its mirror a 2 x 2 common centroid (A B over B A); the P
+and N ports are drawn alike and mirrored. Its ports, labelled on metal at the top edge,
 are VDD VSS IB_OTRA VREF CX O REF OD VPO VP VNO VN, each pair of a cut net side by
 side for the level above to strap. signoff run signoff/kuscap_core.toml: DRC 0
 errors (the kit's KLayout decks), LVS match, extraction (capacitance only).
 
 ![kuscap_core layout](layout/kuscap_core.png)
 
-Seen in the extraction and not yet balanced: P has 2.4 fF more to VSS than N,
+Seen in the extraction and not yet balanced: P has 1.5 fF more to VSS than N,
 and P-to-VP coupling is 16 fF more than N-to-VN (mostly the pseudo-resistor,
 which only P has; about 0.08 % of CFP).
 
@@ -219,32 +221,32 @@ which only P has; about 0.08 % of CFP).
 
 The plan's review found nine faults (DR1 to DR9); each has its run. Figures are
 at tt, from the make target named: dr1, dr2, dr3 and dr9 run the schematic core
-with plain ngspice (since the core was drawn, without wire loads), dr4 the
+with plain ngspice (since the core was drawn, without wire loads; dr1 also at slow_cold), dr4 the
 schematic's network and the extracted core, DR6 and DR7 the extracted core.
 
 | ID | finding | bench, test or run | status |
 |---|---|---|---|
-| DR1 | class-A ports too noisy | `make dr1`: OTRA alone, input-referred port current noise 11.5, 3.7, 5.2 fA/√Hz at 1, 10, 100 Hz | open: goal 4.5 fA/√Hz; the port amplifiers' mirrors and pairs dominate. The ports carry no quiescent current (charge amplifiers) and the chain's noise rows are met (8.11 uV tt, 9.43 uV fast_hot, extracted core) |
-| DR2 | port voltage noise missing from the budget | `make dr2` (schematic core, plain ngspice): port amplifiers' share of the output noise 2.54 uV (P), 1.67 uV (N) at slow_cold; 2.42 and 1.80 uV at tt | open: goal 2 uV at slow_cold, missed by the P port |
-| DR3 | the loop flat at high frequency | otra_loop, buffer_loop and the port loop benches (whole chain); `make dr3`: 10 mV step, no overshoot at OUT or O, no ringing; Re Y(CX) | open: Re Y(CX) reaches −8.8 uS near 500 kHz (goal ≥ 0 from 1 Hz to 10 MHz); it no longer reaches OUT (stopband row met); margins met at every corner and crossing |
+| DR1 | class-A ports too noisy | `make dr1`: the OTRA's port current noise at 1, 10, 100 Hz: 4.02, 1.61, 3.35 fA/√Hz alone at tt; in the chain 4.02, 1.62, 3.41 at tt and 2.95, 1.45, 3.53 at slow_cold (the OTRA alone finds no operating point at slow_cold, note 28) | closed (goal 4.5 fA/√Hz): charge-amplifier ports with no quiescent current, pairs 480u/8u and mirrors 16u/40u (note 28; 11.5 fA/√Hz at 1 Hz before) |
+| DR2 | port voltage noise missing from the budget | `make dr2` (schematic core, plain ngspice): port amplifiers' share of the output noise 1.09 uV (P), 0.74 uV (N) at slow_cold; 1.08 and 0.79 uV at tt | closed (goal 2 uV at slow_cold; 2.54 uV from P before note 28) |
+| DR3 | the loop flat at high frequency | otra_loop, buffer_loop and the port loop benches (whole chain); `make dr3`: 10 mV step, no overshoot at OUT or O, no ringing; Re Y(CX) | open after three recorded attempts (note 29): Re Y(CX) reaches −8.5 uS near 560 kHz (goal ≥ 0 from 1 Hz to 10 MHz); it does not reach OUT (stopband row met); margins met at every corner |
 | DR4 | one lumped R2 hides the line | `make dr4`: I(N)/V(O)·R2 up to 200 Hz within −0.22 % and −0.01 deg on the schematic's kuscap_net, within −0.31 % and −0.20 deg on the extracted core (every other port held) | closed at tt (goal ±1 %, ±1 deg), schematic and extracted |
-| DR5 | the buffer's load is not 5 pF | buffer_loop with the whole network: 80.7 deg worst | closed: no guard well; the buffer drives REF and the output pole |
-| DR6 | 30 samples misread the offset | `make offset300`: 300 samples at tt, extracted core | open: 297 samples solve, mean −0.199 mV, σ 0.190 mV, mean ± 3σ −0.77 to +0.37 mV; in 3 samples the operating point fails and ngspice falls back to its transient one (17.2 to 17.5 mV from that state; −5.31 to +5.26 mV over all 300); the benches now reject such runs (tools/op_check.sh, note 26) |
-| DR7 | noise hot with bcs passives | project row noise_hot: 9.43 uV at fast_hot (extracted core) | closed (10 uV limit) |
-| DR8 | R1 = 2 MOhm not taken | noise and attenuation rows together: 8.08 uV, 27.2 dB at tt with R1 = 1.5 MOhm | closed |
-| DR9 | abstol too coarse for nA ports | thd and offset run at abstol 1e-15; `make dr9`: 1e-15 against 1e-16 | closed: thd differs 0.0003 % (−90.175 against −90.175 dB), offset 0.004 % (schematic core without wire loads) |
+| DR5 | the buffer's load is not 5 pF | buffer_loop with the whole network: 68.6 deg worst (fast_hot, extracted core) | closed: no guard well; the buffer drives REF and the output pole |
+| DR6 | 30 samples misread the offset | `make offset300`: 300 samples at tt, extracted core | every sample's operating point solves (gmin stepping first, note 30); mean −0.123 mV, σ 0.143 mV, mean ± 3σ −0.55 to +0.31 mV against ±20 mV. Open on the review's second test: the sign-off row's 30 samples give σ 0.121 mV, 15 % under the 300-sample σ (the review asks 10 %; a 30-sample σ has about 13 % standard error) |
+| DR7 | noise hot with bcs passives | project row noise_hot: 8.99 uV at fast_hot (extracted core) | closed (10 uV limit) |
+| DR8 | R1 = 2 MOhm not taken | noise and attenuation rows together: 7.64 uV, 27.5 dB at tt with R1 = 1.5 MOhm (extracted core) | closed |
+| DR9 | abstol too coarse for nA ports | thd and offset run at abstol 1e-15; `make dr9`: 1e-15 against 1e-16 | closed: thd differs 0.002 % (−91.866 against −91.865 dB), offset 0.002 % (schematic core) |
 
 The review of the first landing (R1 to R6, issue 6):
 
 | ID | finding | bench, row or run | status |
 |---|---|---|---|
-| R1 | the stop band comes back above 3 kHz | row stopband (ac.stop_db, 2 kHz to 10 MHz) | closed: output pole kuscap_out, 24.2 dB worst (fast_hot), note 13 |
-| R2 | wideband noise 216 uV | stretch row noise_wideband | closed: 19.2 uV tt, 16.3 uV slow_cold |
-| R3 | THD 30 dB worse hot | `make thd_hot`: 30 samples at fast_hot, −61.5 to −59.7 dB | mechanism found (P's pseudo-resistor, note 16); row met |
-| R4 | a large step starves the gain stage | step bench, row step_tail | open: 27.6 mV at slow_cold against 150 mV after three attempts (note 14), listed |
-| R5 | benches start in a state the chip does not reach | startup row startup_ports; the step bench runs from the operating point and from the ramped state | open: 286.6 mV at slow_cold against 100 mV, listed |
+| R1 | the stop band comes back above 3 kHz | row stopband (ac.stop_db, 2 kHz to 10 MHz) | closed: output pole kuscap_out, 24.3 dB worst (fast_hot), note 13 |
+| R2 | wideband noise 216 uV | stretch row noise_wideband | closed: 18.1 uV tt, 15.3 uV slow_cold |
+| R3 | THD 30 dB worse hot | `make thd_hot`: 30 samples at fast_hot, extracted core, −61.1 to −59.8 dB | mechanism found (P's pseudo-resistor, note 16); row met |
+| R4 | a large step starves the gain stage | step bench, row step_tail | open: 8.9 mV at slow_cold against 150 mV after three attempts (note 14, doc/attempts/), listed |
+| R5 | benches start in a state the chip does not reach | startup row startup_ports; the step bench runs from the operating point and from the ramped state | open: 206.4 mV at slow_cold against 100 mV after the same three attempts, listed |
 | R6 | ground ripple through the R2 line's body | ripple bench, row ripple | closed: CD and CO returned (note 15), 45.1 dB worst |
-| case 3 (issue 4) | port amplifiers' own loops | port_p_loop and port_n_loop benches, rows port_p_pm, port_n_pm | closed: 66.6 and 55.2 deg worst; a kick test in place of the Nyquist count (note 18) |
+| case 3 (issue 4) | port amplifiers' own loops | port_p_loop and port_n_loop benches, rows port_p_pm, port_n_pm | closed: 63.7 and 52.0 deg worst; a kick test in place of the Nyquist count (note 18) |
 
 The second review's cases (issue 4) are in doc/design_review.rst.
 
@@ -268,4 +270,5 @@ The second review's cases (issue 4) are in doc/design_review.rst.
   tests, tests/cases/ their inputs with the generators that made them, and
   tests/faults/ the planted faults.
 - doc/datasheet.md (generated, with doc/plots/), doc/design-notes.md,
-  doc/design_review.rst.
+  doc/design_review.rst, and doc/attempts/: one record a design attempt, for the
+  rows that three attempts show out of reach (their out_of_reach lists).

@@ -56,32 +56,32 @@ Unmet rows are listed in signoff/pending with their reasons.
 | row | figure | limit | min | typ (tt) | max | corners | mismatch samples | met | source |
 |---|---|---|---|---|---|---|---|---|---|
 | corner | ac.corner_hz | 110 to 230 Hz | 124.2 | 153.8 | 194.4 | tt slow_cold fast_hot |  | yes | extracted core |
-| passband_loss | ac.loss_10hz_db | ≤ 0.5 dB | -0.01093 | 0.01991 | 0.02944 | tt slow_cold fast_hot |  | yes | extracted core |
-| attenuation | ac.atten_2k_db | ≥ 17 dB | 24.28 | 27.48 | 29.72 | tt slow_cold fast_hot |  | yes | extracted core |
-| noise | noise.out_uv | ≤ 10 uV | 7.517 | 8.11 | 8.11 | tt slow_cold |  | yes | extracted core |
-| noise_stretch | noise.out_uv | ≤ 6 uV | 7.517 | 8.11 | 8.11 | tt slow_cold |  | no (stretch) | extracted core |
-| thd | thd.thd_db | ≤ -46 dB | -82.75 | -82.75 | -60.51 | tt slow_cold fast_hot |  | yes | extracted core |
-| offset | offset.out_mv | -20 to 20 mV |  |  |  |  | mean ± 3 sigma -0.7635 to 0.3718 (30 samples) | yes | extracted core |
+| passband_loss | ac.loss_10hz_db | ≤ 0.5 dB | -0.01274 | 0.01875 | 0.02842 | tt slow_cold fast_hot |  | yes | extracted core |
+| attenuation | ac.atten_2k_db | ≥ 17 dB | 24.29 | 27.48 | 29.7 | tt slow_cold fast_hot |  | yes | extracted core |
+| noise | noise.out_uv | ≤ 10 uV | 6.985 | 7.636 | 7.636 | tt slow_cold |  | yes | extracted core |
+| noise_stretch | noise.out_uv | ≤ 6 uV | 6.985 | 7.636 | 7.636 | tt slow_cold |  | no (stretch) | extracted core |
+| thd | thd.thd_db | ≤ -46 dB | -91.7 | -91.24 | -60.57 | tt slow_cold fast_hot |  | yes | extracted core |
+| offset | offset.out_mv | -20 to 20 mV |  |  |  |  | mean ± 3 sigma -0.5332 to 0.1943 (30 samples) | yes | extracted core |
 | supply | supply.idd_ua | ≤ 40 uA | 22.2 | 22.2 | 22.2 | tt |  | yes | extracted core |
-| corner_mismatch | ac.corner_hz | 150 to 170 Hz |  |  |  |  | 153.5 to 154 (30) | yes (stretch) | extracted core |
-| function_typ | ceq.ceq_nf | 1.9 to 2.1 nF | 2.014 | 2.014 | 2.014 | tt |  | yes | extracted core |
-| function | ceq.ceq_nf | 1.7 to 2.3 nF | 1.793 | 2.014 | 2.235 | tt slow_cold fast_hot |  | yes | extracted core |
-| otra_pm | otra_loop.pm_deg | ≥ 45 deg | 51.89 | 66.36 | 76.47 | tt slow_cold fast_hot |  | yes | extracted core |
-| buffer_pm | buffer_loop.pm_deg | ≥ 45 deg | 78.1 | 84.28 | 84.28 | tt slow_cold fast_hot |  | yes | extracted core |
-| startup | startup.settle_ms | ≤ 50 ms | 0.8244 | 1.035 | 1.773 | tt slow_cold fast_hot |  | yes | extracted core |
-| model_corner | model.corner_err_pct | -5 to 5 % | -0.006581 | -0.00607 | -0.005761 | tt slow_cold fast_hot |  | yes | model (against the extracted core) |
-| model_ecg | model.ecg_err_pct | ≤ 2 % | 0.424 | 0.506 | 0.5693 | tt slow_cold fast_hot |  | yes | model (against the extracted core) |
-| thd_mismatch | thd.thd_db | ≤ -46 dB |  |  |  |  | -91.4 to -87.03 (30) | yes | extracted core |
-| startup_state | startup.state_err_mv | ≤ 5 mV | 0.1101 | 0.1101 | 1.02 | tt slow_cold fast_hot |  | yes | extracted core |
-| startup_supply | startup.idd_err_pct | ≤ 5 % | 0.009077 | 0.01699 | 0.0472 | tt slow_cold fast_hot |  | yes | extracted core |
-| stopband | ac.stop_db | ≥ 17 dB | 24.28 | 27.48 | 29.72 | tt slow_cold fast_hot |  | yes | extracted core |
-| noise_wideband | noise.out_wide_uv | ≤ 29 uV | 16.55 | 19.56 | 19.56 | tt slow_cold |  | yes (stretch) | extracted core |
-| step_tail | step.tail_mv | ≥ 150 mV | 0.07018 | 213.4 | 513.6 | tt slow_cold fast_hot |  | no | extracted core |
-| ripple | ripple.vss_rej_db | ≥ 40 dB | 45.26 | 54.28 | 54.28 | tt slow_cold fast_hot |  | yes | extracted core |
-| port_p_pm | port_p_loop.pm_deg | ≥ 45 deg | 64.25 | 70.81 | 75.05 | tt slow_cold fast_hot |  | yes | extracted core |
-| port_n_pm | port_n_loop.pm_deg | ≥ 45 deg | 58.72 | 59.02 | 59.57 | tt slow_cold fast_hot |  | yes | extracted core |
-| startup_ports | startup.port_err_mv | ≤ 100 mV | 107.2 | 143.7 | 373.8 | tt slow_cold fast_hot |  | no | extracted core |
-| noise_hot | noise.out_uv | ≤ 10 uV | 9.433 |  | 9.433 | fast_hot |  | yes | extracted core |
+| corner_mismatch | ac.corner_hz | 150 to 170 Hz |  |  |  |  | 153.5 to 154.1 (30) | yes (stretch) | extracted core |
+| function_typ | ceq.ceq_nf | 1.9 to 2.1 nF | 2.015 | 2.015 | 2.015 | tt |  | yes | extracted core |
+| function | ceq.ceq_nf | 1.7 to 2.3 nF | 1.793 | 2.015 | 2.236 | tt slow_cold fast_hot |  | yes | extracted core |
+| otra_pm | otra_loop.pm_deg | ≥ 45 deg | 55.33 | 69.87 | 80.04 | tt slow_cold fast_hot |  | yes | extracted core |
+| buffer_pm | buffer_loop.pm_deg | ≥ 45 deg | 68.6 | 75.19 | 78.28 | tt slow_cold fast_hot |  | yes | extracted core |
+| startup | startup.settle_ms | ≤ 50 ms | 0.7583 | 1.222 | 1.741 | tt slow_cold fast_hot |  | yes | extracted core |
+| model_corner | model.corner_err_pct | -5 to 5 % | -0.006261 | -0.006261 | -0.006043 | tt slow_cold fast_hot |  | yes | model (against the extracted core) |
+| model_ecg | model.ecg_err_pct | ≤ 2 % | 0.4289 | 0.5113 | 0.5749 | tt slow_cold fast_hot |  | yes | model (against the extracted core) |
+| thd_mismatch | thd.thd_db | ≤ -46 dB |  |  |  |  | -92.86 to -86.02 (30) | yes | extracted core |
+| startup_state | startup.state_err_mv | ≤ 5 mV | 0.01382 | 0.01382 | 0.05051 | tt slow_cold fast_hot |  | yes | extracted core |
+| startup_supply | startup.idd_err_pct | ≤ 5 % | 0.0004676 | 0.0006174 | 0.01495 | tt slow_cold fast_hot |  | yes | extracted core |
+| stopband | ac.stop_db | ≥ 17 dB | 24.29 | 27.48 | 29.7 | tt slow_cold fast_hot |  | yes | extracted core |
+| noise_wideband | noise.out_wide_uv | ≤ 29 uV | 15.3 | 18.07 | 18.07 | tt slow_cold |  | yes (stretch) | extracted core |
+| step_tail | step.tail_mv | ≥ 150 mV | 8.885 | 278.2 | 514.3 | tt slow_cold fast_hot |  | no | extracted core |
+| ripple | ripple.vss_rej_db | ≥ 40 dB | 45.12 | 53.98 | 53.98 | tt slow_cold fast_hot |  | yes | extracted core |
+| port_p_pm | port_p_loop.pm_deg | ≥ 45 deg | 63.7 | 65.32 | 65.32 | tt slow_cold fast_hot |  | yes | extracted core |
+| port_n_pm | port_n_loop.pm_deg | ≥ 45 deg | 52.04 | 53.55 | 54.76 | tt slow_cold fast_hot |  | yes | extracted core |
+| startup_ports | startup.port_err_mv | ≤ 100 mV | 5.073 | 22.77 | 206.4 | tt slow_cold fast_hot |  | no | extracted core |
+| noise_hot | noise.out_uv | ≤ 10 uV | 8.989 |  | 8.989 | fast_hot |  | yes | extracted core |
 
 The drawn core's own configuration (signoff run signoff/kuscap_core.toml,
 build/signoff/kuscap_core/): DRC and LVS are its checks; its one row:
@@ -95,7 +95,7 @@ build/signoff/kuscap_core/): DRC and LVS are its checks; its one row:
 ![response](plots/response.png)
 
 Response of OUT over the source at the three corners (corners read by
-tools/corner.py from each run's ac_out.txt: 153.8, 124.2 and 194.3 Hz)
+tools/corner.py from each run's ac_out.txt: 153.8, 124.2 and 194.4 Hz)
 and the 30 mismatch samples at tt; source: extracted core, ac bench of the
 signoff run.
 
@@ -121,24 +121,24 @@ the model's with the fitted noise currents.
 
 | parameter | unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| ceq_nf | nF | 2.019 | 2.239 | 1.798 |
-| gp_ns | nS | 0.437 | 0.397 | -4.386 |
-| rf_kohm | kOhm | 11.99 | 23.19 | 2.327 |
+| ceq_nf | nF | 2.02 | 2.24 | 1.799 |
+| gp_ns | nS | 0.1766 | 0.1794 | -4.799 |
+| rf_kohm | kOhm | 11.81 | 23.01 | 2.043 |
 | rs_kohm | kOhm | 487.5 | 533.9 | 442.3 |
 | ro_mohm | MOhm | 1.499 | 1.993 | 1.017 |
 | co_pf | pF | 50.07 | 55.05 | 45.09 |
-| offset_mv | mV | -0.1958 | -0.1013 | -0.3498 |
+| offset_mv | mV | -0.1197 | -0.07655 | -0.1975 |
 | idd_ua | uA | 21.2 | 21.16 | 21.24 |
 | vib_v | V | 0.6577 | 0.727 | 0.5708 |
 | rib_kohm | kOhm | 117 | 114.5 | 123.4 |
-| inw_fa | fA/rtHz | 1244 | 1090 | 1524 |
-| infl_fa | fA/rtHz at 1 Hz | 78.25 | 0 | 1383 |
-| t_corner_hz | Hz | 153.8 | 124.2 | 194.3 |
-| m_corner_hz | Hz | 153.7 | 124.2 | 194.3 |
-| corner_err_pct | % | -0.00607 | -0.005761 | -0.006581 |
-| ecg_err_pct | % | 0.506 | 0.5693 | 0.424 |
-| noise_uv | uV | 8.11 | 7.517 | 9.433 |
-| model_noise_uv | uV | 8.091 | 7.451 | 9.444 |
+| inw_fa | fA/rtHz | 1169 | 1010 | 1461 |
+| infl_fa | fA/rtHz at 1 Hz | 317.2 | 0 | 940.9 |
+| t_corner_hz | Hz | 153.8 | 124.2 | 194.4 |
+| m_corner_hz | Hz | 153.8 | 124.2 | 194.4 |
+| corner_err_pct | % | -0.006261 | -0.006047 | -0.006043 |
+| ecg_err_pct | % | 0.5113 | 0.5749 | 0.4289 |
+| noise_uv | uV | 7.636 | 6.985 | 8.989 |
+| model_noise_uv | uV | 7.666 | 6.989 | 9.025 |
 
 ## Supply rejection (psrr bench, extracted core, `signoff sim` by make datasheet)
 
@@ -147,24 +147,24 @@ row holds it.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| psrr_50hz_db | -58.92 | -58.24 | -59.56 |
-| psrr_1khz_db | -46.98 | -47.41 | -46.19 |
-| psrr_100khz_db | -32.22 | -35.21 | -27.9 |
-| psrr_worst_db | -31.45 | -35.06 | -26.13 |
-| psrr_worst_hz | 5.012e+04 | 5.623e+04 | 5.623e+04 |
+| psrr_50hz_db | -59.13 | -58.45 | -59.76 |
+| psrr_1khz_db | -47.1 | -47.55 | -46.29 |
+| psrr_100khz_db | -33.04 | -36.22 | -28.52 |
+| psrr_worst_db | -31.97 | -35.57 | -26.76 |
+| psrr_worst_hz | 5.012e+04 | 4.467e+04 | 5.623e+04 |
 
 Ground ripple (VSS against VREF) is the project row `ripple` above.
 
 ## Area and current
 
 - Core area: 203249 um² (kuscap_core.area_um2, signoff run of kuscap_core.toml, from
-  the drawn layout); its extracted wiring capacitance 8985 fF. The blocks outside
+  the drawn layout); its extracted wiring capacitance 10976 fF. The blocks outside
   the core (buffer, bias, Rs, output pole with its 50 pF) are not drawn yet.
 - Supply current at tt: 22.2 uA, the bench's 1 uA bias included (supply row).
 
 ## Mismatch, crossings and review runs
 
-- Offset over 300 samples (DR6): `make offset300` (build/sweeps/offset300_samples.txt, extracted core): of 300 samples at tt, 297 solved their operating point: mean -0.199 mV, sigma 0.190 mV, mean ± 3 sigma -0.77 to 0.37 mV (limit ±20 mV); 3 did not (samples 107, 117, 59: ngspice fell back to its transient operating point, design note 26).
+- Offset over 300 samples (DR6): `make offset300` (build/sweeps/offset300_samples.txt, extracted core): of 300 samples at tt, 300 solved their operating point: mean -0.123 mV, sigma 0.143 mV, mean ± 3 sigma -0.55 to 0.31 mV (limit ±20 mV); none fell back to ngspice's transient operating point (design note 30).
 - The crossings (`make crossings`) and the design-review runs (`make design`) are
   recorded in the README with the netlist each ran on.
 

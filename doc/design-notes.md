@@ -432,3 +432,119 @@ the generator fails, the tests fail. Only the generator is committed.
 Also: signoff run leaves out a bench that no row uses ("not run, as no row
 uses them: psrr"), so make datasheet runs the psrr bench itself with signoff
 sim before it writes the datasheet.
+
+## 28. The port amplifiers' flicker noise missed DR1 and DR2
+
+What failed: the OTRA alone (make dr1) put 11.5, 3.7 and 5.2 fA/rtHz into its
+ports at 1, 10 and 100 Hz at tt, against DR1's 4.5; the P port amplifier's share
+of the output noise (make dr2) was 2.54 uV at slow_cold, against DR2's 2 uV.
+Why: at 1 Hz the N port amplifier's input voltage noise, which is flicker noise,
+reaches N across R2 as vn/R2 (150 MOhm): 0.96 uV/rtHz at 1 Hz from each pair
+device (80u/8u) and 0.74 from each mirror device (16u/20u) gave 6.4 and 4.9
+fA/rtHz each. At 100 Hz the P port's vn drives Cs: the same devices again.
+Fix: the pair M1/M2 of each port 480u/8u (16 fingers of 30u, six times the gate)
+and the mirror M3/M4 16u/40u (the mirror's input-referred flicker falls as
+1/L^2). Hand runs of the OTRA alone over pair and mirror sizes at tt (pair
+320u/8u with a 16u/60u mirror: 4.42 fA/rtHz at 1 Hz; 320u/12u with 16u/80u:
+3.73; 480u/8u with 16u/40u: 4.02) chose the last, which keeps the mirror short
+enough for two rows beside the pair. make dr1: 4.02, 1.61, 3.35 fA/rtHz at
+tt (OTRA alone), and in the chain 4.02, 1.62, 3.41 at tt and 2.95, 1.45, 3.53
+at slow_cold; make dr2: P port 1.09 uV and N port 0.74 uV at slow_cold, and the
+in-band noise at tt fell from 8.08 to 7.62 uV (schematic core).
+Also failed on the way: the OTRA alone finds no operating point at slow_cold
+with the new sizes (Newton, gmin and source stepping fail under every guess
+and option tried, among them every node guessed at the chain's solved state),
+while the chain solves. P's only DC path is the pseudo-resistor, which at ss,
+0 C passes well under 1 fA with 0.8 V across it (a 30 s transient of the bench
+left P where it started): the bench's Jacobian is singular to Newton's
+tolerance. DR1 at slow_cold is therefore read in the chain
+(benches/design/dr1_chain.sp: a test current into N, the OTRA's own devices'
+share of the output noise over the run's gain, tools/noise_top.py --spot),
+which agrees with the OTRA-alone bench at tt to 2 %.
+Layout: a 60u finger leaves its middle more than 20 um from the ring's well
+tie (KLayout's latch-up rule LU.a, 2 errors), so each pair is two rows of 30u
+fingers, the second row's pattern the first's complement.
+The chain's operating-point guesses for CSP/CSN and D1P/D1N moved with the
+sizes (VDD/2 + 0.68 V and VDD/2 - 0.64 V, from the solved states at tt and
+slow_cold).
+
+## 29. Re Y(CX) below zero near 500 kHz (DR3): three attempts, none kept
+
+What failed: the admittance at CX without the source path (make dr3) has a
+negative real part from about 250 kHz to 2.2 MHz: -8.49, -10.04 and -6.42 uS
+near 500 kHz at tt, slow_cold and fast_hot (schematic core with the port
+amplifiers of note 28), against DR3's goal of at least 0 from 1 Hz to 10 MHz.
+In the chain Rs and the source (about 28 kOhm) damp the node, so OUT does not
+ring (dr3's step and the stop band hold), but a source of higher impedance
+would see a negative resistance of about 100 kOhm.
+Why (hand .ac runs of the schematic chain with 0 V probes in the R1 path and
+at the buffer's input): three parts. (a) The R1 path, -7.5 / -9.3 / -5.3 uS:
+O follows CX in phase and 12 times larger at 500 kHz, so R1 carries
+(1 - 12)/1.5 MOhm. CD (2.18 pF at P) matches the R2 line's body current only
+at low frequency; above a few kHz the line's capacitance hides behind its
+6 MOhm units while CD stays on P, so VP/REF tends to 1 + CD/CFP = 1.11 while
+VN/REF stays near 1, and the gain stage's flat gain above RZ's zero (about 49)
+turns VN - VP into O. (b) The buffer's input, -3.5 / -4.6 / -2.7 uS near
+1.4 MHz: its pair's gate capacitance bootstrapped by a follower that lags.
+(c) Below about 80 Hz at fast_hot only, -6.1 nS: P's pseudo-resistor makes the
+P port resistive below about 1 Hz while N integrates; Ceq at 1 Hz is then
+1.38 nF at fast_hot (the ceq row, at 50 Hz, reads 1.79 nF).
+Tried:
+1. A damper at CX outside the core: rppd 50 kOhm in series with 10 pF of
+   cap_cmim to VREF, and 48 MOhm of rhigh from CX to VREF for part (c). Re Y
+   >= 0 at all three corners, but otra_pm fell to 40.6 deg at fast_hot (the
+   damper's capacitance adds about 20 deg of lag at 5 to 50 kHz). Over 5,
+   7.5 and 10 pF with 25, 50 and 100 kOhm the same trade: at 5 pF fast_hot
+   keeps about 47 deg but slow_cold reads -1.3 uS. An RC shunt that gives
+   12 uS at 500 kHz looks like at least 8 pF at 40 kHz, so no passive shunt at
+   CX meets both rows.
+2. CD's top plate moved from P to PCS (behind RC): the R1 part fell to -1.8,
+   -1.2 and -3.5 uS, but CD's feed-forward is what gives the OTRA loop its
+   phase near 35 kHz: otra_pm 32.7, 35.8 and 28.3 deg.
+3. A 250 kOhm rhigh in series with CD inside the core, with a 40 kOhm and
+   2.5 pF damper and the 48 MOhm at CX: -2.30, -1.68 and -2.67 uS (near 160
+   to 500 kHz), every loop at least 49.6 deg; with 500 kOhm in series with CD,
+   -0.85 to -1.77 uS and fast_hot otra_pm 47.5 deg. An RC damper at O instead
+   of CX reached -2.6 uS at best.
+None reaches 0 with every row held, so none is kept: each costs a core device
+or 8 rhigh units at CX and still leaves a negative part. What would reach it:
+a gain stage whose gain falls again above about 150 kHz without lag at 35 kHz,
+or a second pseudo-resistor on N (removed for convergence in note 6) for part
+(c). DR3 stays open in signoff/pending with these figures.
+
+## 30. Newton's first solve from the guesses: skipped (noopiter)
+
+What failed: with the port amplifiers of note 28, the operating point of the
+extracted chain at slow_cold fell to ngspice's transient fallback in the
+kuscap_core corner row (signoff run of kuscap_core.toml: "no -3 dB crossing
+found", from a state with REF at 0.14 V), and with the guesses changed or
+abstol at 1e-15 it solved or failed from one variant to the next (hand op-only
+runs of that deck). Before the resize, three of the 300 offset samples of note
+26 failed the same way.
+Why: VP, VN, PM and CSG are held only by P's pseudo-resistor, which carries
+fA. A trace of offset sample 59 (ngspice's debug output, op-only copies of the
+sample's deck) showed dynamic gmin stepping reach gmin = 1e-12 cleanly and then
+run out of its iterations (itl1 = 1000) in the last solve, without gmin, with
+the chain already in its working state and only VP, VN, PM and CSG moving a few
+mV an iteration; samples 59 and 107 needed up to 1500 iterations there and 117
+up to 2000. Newton's first solve from the guesses alone failed in every sample
+tried, and at slow_cold it is where the runs that ended in the fallback went
+wrong. Better guesses only moved which samples failed.
+Fix: `.options itl1=5000 gminfactor=2 noopiter` in the fixtures'
+guesses (benches/guesses.spice, loop_fixture.spice, ripple.sp and the design
+runs' chain_schematic.spice and dr1_chain.sp): no first Newton solve, gmin
+stepping at once, and room for its last solve. The kuscap_core corner row at
+slow_cold then solves (124.2 Hz), as do op-only runs at tt, slow_cold and
+fast_hot with abstol 1e-12 and 1e-15. On the previous port amplifiers, the
+offset bench with these options solved all 300 samples by gmin stepping (mean
+-0.198 mV, sigma 0.191 mV; samples 59, 107 and 117 at +0.097, +0.097 and
+-0.112 mV, against +17.2 to +17.5 mV from the fallback). tools/op_check.sh
+still fails any run that falls back.
+With the port amplifiers of note 28 (make offset300, extracted core, tt): all
+300 samples solved by gmin stepping, none fell back; mean -0.123 mV, sigma
+0.143 mV, mean +- 3 sigma -0.553 to +0.308 mV (samples from -0.482 to
++0.253 mV). The sign-off row's 30 samples (the first 30 seeds) give sigma
+0.121 mV, 15 % under the 300-sample figure, where DR6 asks for 10 %: a sigma
+taken from 30 samples has a standard error of about 13 %, so the gap is the
+spread of 30 samples, not a fault of the bench; the row's limit (20 mV) is 36
+times the 300-sample 3-sigma reach.
