@@ -128,34 +128,35 @@ straps in the layout script, and LVS of kuscap_core must fail on it. The unmet
 rows and the open review findings below stand in signoff/pending with their
 reasons.
 
-### Crossings, outside CI (`make crossings`, schematic core)
+### Crossings, outside CI (`make crossings`, extracted core)
 
-Run before the core was listed with its layout: the core was its schematic with
-estimated wire loads. Not rerun on the extracted core.
+Run on 2026-12-25 with the port amplifiers of design note 28, the core extracted
+from its layout (sweeps/crossings.toml includes signoff/kuscap.toml), mismatch
+off; tables in build/sweeps/. No run fell back to ngspice's transient operating
+point. Each block's shortest bench at the three sign-off corners and eight
+crossings: ss 0 C 3.6 V wcs; ss 70 C 3.0 V wcs; ff 70 C 3.0 V bcs; ff 0 C 3.6 V
+bcs; ss and ff at 27 C, 3.3 V with bcs and with wcs passives; tt with wcs and
+with bcs. The noise rows run only at the corners they name.
 
-Each block's shortest bench at eight crossings (sweeps/crossings.toml):
-ss 0 C 3.6 V wcs; ss 70 C 3.0 V wcs; ff 70 C 3.0 V bcs; ff 0 C 3.6 V bcs; ss and
-ff at 27 C, 3.3 V with bcs and with wcs passives; tt with wcs and with bcs.
-
-| row | worst at a crossing | where |
+| row | worst over the 11 corners | where |
 |---|---|---|
-| corner | 123.2 to 194.6 Hz | ss_hot_3v0, ff_cold_3v6 |
-| stopband, attenuation | 24.2 dB | ff_hot_3v0 |
-| function | 1.792 to 2.235 nF | ff crossings, ss_hot_3v0 |
-| otra_pm | 54.3 deg | ff_hot_3v0 |
-| buffer_pm | 78.9 deg | ff_cold_3v6 |
-| port_p_pm, port_n_pm | 64.0, 54.9 deg | ss_cold_3v6 |
+| corner | 123.8 to 195.7 Hz | ss_hot_3v0, ff_cold_3v6 |
+| stopband, attenuation | 24.3 dB | fast_hot |
+| function | 1.793 to 2.237 nF | fast_hot, ss_hot_3v0 |
+| otra_pm | 54.5 deg | ff_hot_3v0 |
+| buffer_pm | 67.9 deg | ff_hot_3v0 |
+| port_p_pm, port_n_pm | 63.1, 52.0 deg | ff_cold_3v6, fast_hot |
 | ripple | 45.0 dB | ss_hot_3v0 |
-| thd | −79.0 dB (ss_hot_3v0); −60.6 dB at ff_hot_3v0 as at fast_hot | |
-| startup | 1.69 ms; startup_state 0.78 mV | ff_cold_3v6, ff_hot_3v0 |
-| step_tail | 123.4 mV (missed) | ss_cold_3v6 |
-| startup_ports | 280.2 mV (missed) | ss_cold_3v6 |
+| thd | −79.4 dB (ss_hot_3v0); −60.6 dB at ff_hot_3v0 and fast_hot | |
+| startup | 1.78 ms; startup_state 0.17 mV | ff_cold_3v6, ff_hot_3v0 |
+| step_tail | 8.9 mV at slow_cold (missed); 163.9 mV at ss_cold_3v6, the next lowest | slow_cold |
+| startup_ports | 292.4 mV at ss_cold_3v6 and 206.4 mV at slow_cold (missed); 70.6 mV at most elsewhere | ss_cold_3v6 |
 
 Every block works at every crossing; the two project rows that miss at the
-sign-off corners (step_tail, startup_ports) miss at crossings too and are
+sign-off corners (step_tail, startup_ports) miss only at ss and 0 C and are
 listed. THD under the 30 mismatch samples at fast_hot (`make thd_hot`, the
-review's R3): −61.5 to −59.7 dB. The mechanism is P's pseudo-resistor
-(design note 16).
+review's R3, extracted core): −61.1 to −59.8 dB. The mechanism is P's
+pseudo-resistor (design note 16).
 
 ## Sign-off
 
