@@ -173,9 +173,10 @@ of the lock. In kuscap.toml the core is listed with its layout, so every row
 runs on the extracted core. The core's cut nets (O and OD, VP and VPO, VN and
 VNO) are ports of the drawn core, joined in spice/kuscap.spice, so the loop
 benches cut the extracted core there (design notes 21 and 23). `.ci/run` on a
-clean clone with HOME empty took 28 minutes on 8 cores (2026-12-25): SIGNOFF OPEN
+clean clone with HOME empty took 26 minutes on 8 cores (2026-12-25): SIGNOFF OPEN
 for kuscap.toml (22 of 24 spec items; step_tail and startup_ports open, each with
-its three attempts as out_of_reach), SIGNOFF PASS for kuscap_core.toml.
+its three attempts' records, doc/attempts/, as out_of_reach), SIGNOFF PASS for
+kuscap_core.toml.
 
 ## Two commands
 

@@ -471,9 +471,9 @@ slow_cold).
 ## 29. Re Y(CX) below zero near 500 kHz (DR3): three attempts, none kept
 
 What failed: the admittance at CX without the source path (make dr3) has a
-negative real part from about 250 kHz to 2.2 MHz: -8.49, -10.04 and -6.42 uS
-near 500 kHz at tt, slow_cold and fast_hot (schematic core with the port
-amplifiers of note 28), against DR3's goal of at least 0 from 1 Hz to 10 MHz.
+negative real part from about 250 kHz to 2.2 MHz: -8.48 uS at 562 kHz at tt
+(make dr3), and -10.04 and -6.42 uS near 500 kHz at slow_cold and fast_hot
+(hand .ac runs; schematic core with the port amplifiers of note 28), against DR3's goal of at least 0 from 1 Hz to 10 MHz.
 In the chain Rs and the source (about 28 kOhm) damp the node, so OUT does not
 ring (dr3's step and the stop band hold), but a source of higher impedance
 would see a negative resistance of about 100 kOhm.
@@ -534,8 +534,8 @@ Fix: `.options itl1=5000 gminfactor=2 noopiter` in the fixtures'
 guesses (benches/guesses.spice, loop_fixture.spice, ripple.sp and the design
 runs' chain_schematic.spice and dr1_chain.sp): no first Newton solve, gmin
 stepping at once, and room for its last solve. The kuscap_core corner row at
-slow_cold then solves (124.2 Hz), as do op-only runs at tt, slow_cold and
-fast_hot with abstol 1e-12 and 1e-15. On the previous port amplifiers, the
+slow_cold then solves (124.2 Hz), as do op-only runs of that deck at tt,
+slow_cold and fast_hot (abstol 1e-12) and at slow_cold with abstol 1e-15. On the previous port amplifiers, the
 offset bench with these options solved all 300 samples by gmin stepping (mean
 -0.198 mV, sigma 0.191 mV; samples 59, 107 and 117 at +0.097, +0.097 and
 -0.112 mV, against +17.2 to +17.5 mV from the fallback). tools/op_check.sh
