@@ -78,20 +78,25 @@ def integrate(freq, density):
     return total ** 0.5
 
 
+def top_devices(names):
+    """The devices of a raw file's onoise_DEVICE vectors, each device's own noise
+    sources (DEVICE_SOURCE beside DEVICE) folded into it and not listed."""
+    devices = [n[len("onoise_"):] for n in names
+               if n.startswith("onoise_") and n != "onoise_spectrum"]
+    if not devices:
+        raise ValueError("no onoise_DEVICE vectors")
+    own = set(devices)
+    return [d for d in devices
+            if not any(d != o and d.startswith(o + "_") for o in own)]
+
+
 def device_totals(path):
     """Return {device: integrated V rms} for every device of the raw file."""
     names, data = read_ascii_raw(path)
     freq = data[names[0]]
     if len(freq) < 2:
         raise ValueError("fewer than two frequencies")
-    devices = [n[len("onoise_"):] for n in names
-               if n.startswith("onoise_") and n != "onoise_spectrum"]
-    if not devices:
-        raise ValueError("no onoise_DEVICE vectors")
-    own = set(devices)
-    top = [d for d in devices
-           if not any(d != o and d.startswith(o + "_") for o in own)]
-    return {d: integrate(freq, data["onoise_" + d]) for d in top}
+    return {d: integrate(freq, data["onoise_" + d]) for d in top_devices(names)}
 
 
 def rank(values, count=5):
@@ -113,11 +118,7 @@ def spot_share(path, pattern, freqs):
     if "inoise_spectrum" not in data or "onoise_spectrum" not in data:
         raise ValueError("no inoise_spectrum or onoise_spectrum vector")
     freq = data[names[0]]
-    devices = [n[len("onoise_"):] for n in names
-               if n.startswith("onoise_") and n != "onoise_spectrum"]
-    own = set(devices)
-    hits = [d for d in devices if re.search(pattern, d)
-            and not any(d != o and d.startswith(o + "_") for o in own)]
+    hits = [d for d in top_devices(names) if re.search(pattern, d)]
     if not hits:
         raise ValueError("no device matches %r" % pattern)
     out = []

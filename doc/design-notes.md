@@ -548,3 +548,15 @@ With the port amplifiers of note 28 (make offset300, extracted core, tt): all
 taken from 30 samples has a standard error of about 13 %, so the gap is the
 spread of 30 samples, not a fault of the bench; the row's limit (20 mV) is 36
 times the 300-sample 3-sigma reach.
+
+## 31. The out_of_reach lists named attempts in prose, not records
+
+What failed: every signoff run of kuscap.toml since the rows step_tail and
+startup_ports took out_of_reach printed "out_of_reach of step_tail: there is no
+file M5/M6 160u/4u ..." as an error (covered by their pending rows, so the
+verdict still read OPEN).
+Why: signoff takes each out_of_reach entry as the path of an attempt's record;
+the entries were one-line summaries of the attempts.
+Fix: one record an attempt in doc/attempts/ (what changed, the runs and figures,
+the outcome), named by both rows' lists. signoff run now prints each row as
+"fail ... [open]" with its figure, and the error is gone.
