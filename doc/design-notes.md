@@ -557,6 +557,6 @@ file M5/M6 160u/4u ..." as an error (covered by their pending rows, so the
 verdict still read OPEN).
 Why: signoff takes each out_of_reach entry as the path of an attempt's record;
 the entries were one-line summaries of the attempts.
-Fix: one record an attempt in doc/attempts/ (what changed, the runs and figures,
+Fix: one record per attempt in doc/attempts/ (what changed, the runs and figures,
 the outcome), named by both rows' lists. signoff run now prints each row as
 "fail ... [open]" with its figure, and the error is gone.
