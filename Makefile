@@ -14,7 +14,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := kuscap_otra kuscap_buf kuscap_bias kuscap_net kuscap_rs kuscap_out
+CELLS := kuscap_otra kuscap_buf kuscap_bias kuscap_net kuscap_rs kuscap_out kuscap_drv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 NGSPICE := ngspice -b

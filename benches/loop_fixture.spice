@@ -3,19 +3,22 @@
 * names the two sides of its cut with these nodes:
 *   O_DRV, O_LD      the OTRA's output and the net O that R1, R2 and CL see
 *   OUT_DRV, OUT_LD  the buffer's output and the net REF that INN, the OTRA's REF
-*                    and the output pole (RO into CO, then OUT with the 5 pF load) see
+*                    and the output pole (RO into CO, node PO, the driver's input) see
 *   VP_DRV, VP_LD    the P port amplifier's output and the net VP that CFP, P's
 *                    pseudo-resistor and the gain stage see
 *   VN_DRV, VN_LD    the same for the N port amplifier
+*   DOUT_DRV, OUT    the output driver's output and the net OUT that its INN and the
+*                    5 pF load see (the driver's input is the output pole's node PO)
 * The deck shorts each net it does not cut with a 0 V source.
 .include spice/kuscap.spice
 evref vref 0 vdd 0 0.5
 ibias vdd ibias dc 1u
 xrsrc src in 0 rppd w=1e-6 l=38.4e-6 m=1 b=0
-xbias vdd 0 ibias ib_otra ib_buf kuscap_bias
+xbias vdd 0 ibias ib_otra ib_buf ib_drv kuscap_bias
 xcore vdd 0 ib_otra vref cx o_ld out_ld o_drv vp_drv vp_ld vn_drv vn_ld kuscap_core
 xbuf vdd 0 ib_buf cx out_ld out_drv kuscap_buf
-xout out_ld out vref 0 kuscap_out
+xout out_ld po vref 0 kuscap_out
+xdrv vdd 0 ib_drv po out dout_drv kuscap_drv
 xrs in cx 0 kuscap_rs
 xcload out 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
 * starting guess for the operating point, as in benches/chain.spice: one guess a net,

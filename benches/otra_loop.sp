@@ -8,6 +8,7 @@
 * 1 kHz both cores give the same T, crossing unity once near 37 kHz.
 .include benches/loop_fixture.spice
 vdd vdd 0 {vdd}
+vshd out dout_drv dc 0
 vsrc src 0 dc {vdd/2}
 vshort out_ld out_drv dc 0
 vshp vp_ld vp_drv dc 0

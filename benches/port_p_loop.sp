@@ -9,6 +9,7 @@
 * and |T| crosses 1 several times near 0.5 to 1 MHz (signoff sim, every corner).
 .include benches/loop_fixture.spice
 vdd vdd 0 {vdd}
+vshd out dout_drv dc 0
 vsrc src 0 dc {vdd/2}
 vshort o_ld o_drv dc 0
 vshout out_ld out_drv dc 0

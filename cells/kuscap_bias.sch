@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {kuscap_bias: wide-swing NMOS cascode mirrors from the bench 1 uA into IBIAS; IB_OTRA and IB_BUF each sink 1.0 uA.} -400 -300 0 0 0.3 0.3 {}
+T {kuscap_bias: wide-swing NMOS cascode mirrors from the bench 1 uA into IBIAS; IB_OTRA and IB_BUF each sink 1.0 uA; IB_DRV sources 1.0 uA.} -400 -300 0 0 0.3 0.3 {}
 T {The cascode gate VCAS comes from the bench current: MN2 -> PMOS mirror MP1/MP2 -> diode MN3. No self-biased loop, so no zero-current state.} -400 -270 0 0 0.2 0.2 {}
 T {Own current 2 uA (MN2 branch and MN4/MN3 branch, 1 uA each). A second cascode (MD1, MD2, gate VCAS2) takes the high Vds off MC1/MC2. Matched devices are separate instances.} -400 -245 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -180 0 0 {name=p1 lab=VDD}
@@ -12,6 +12,7 @@ C {devices/iopin.sym} -400 -150 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -120 0 0 {name=p3 lab=IBIAS}
 C {devices/iopin.sym} -400 -90 0 0 {name=p4 lab=IB_OTRA}
 C {devices/iopin.sym} -400 -60 0 0 {name=p5 lab=IB_BUF}
+C {devices/iopin.sym} -400 -30 0 0 {name=p6 lab=IB_DRV}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 150 0 0 {name=MN1C l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {MN1C: input cascode; W/L=2 for low Vov (0.1 V) and high gm; its Vgs sets X0 = VCAS - Vgs, the same as the output cascodes} -380 80 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l1 lab=IBIAS}
@@ -87,3 +88,9 @@ C {devices/lab_pin.sym} 820 120 0 1 {name=l49 lab=VCAS2}
 C {devices/lab_pin.sym} 780 150 0 0 {name=l50 lab=VCAS2}
 C {devices/lab_pin.sym} 820 180 0 1 {name=l51 lab=VCAS}
 C {devices/lab_pin.sym} 820 150 0 1 {name=l52 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MP3 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MP3: 1:1 copy of MP1, sources 1 uA into the output driver's NMOS diode (IB_DRV); uncascoded: the driver's currents need no precision} 1040 -40 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l53 lab=VDD}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l54 lab=P1}
+C {devices/lab_pin.sym} 1020 30 0 1 {name=l55 lab=IB_DRV}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l56 lab=VDD}

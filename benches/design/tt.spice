@@ -13,3 +13,4 @@
 .include build/xschem/kuscap_net.spice
 .include build/xschem/kuscap_rs.spice
 .include build/xschem/kuscap_out.spice
+.include build/xschem/kuscap_drv.spice
