@@ -24,12 +24,12 @@ C {devices/lab_pin.sym} 180 600 0 0 {name=l6 lab=IB}
 C {devices/lab_pin.sym} 220 630 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l8 lab=VSS}
 T {MT: tail, 2 units = 2 uA (1 uA a side); L=16u for the pair's common-mode rejection} 240 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MS l=16u w=72u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MS l=16u w=48u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 570 0 1 {name=l9 lab=OUT}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l10 lab=IB}
 C {devices/lab_pin.sym} 620 630 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l12 lab=VSS}
-T {MS: output sink, 9 units = 9 uA, the output stage's quiescent current: M5's gm (about 250 uS) puts the output pole above the crossing with 10 pF on OUT; 6 uA left 54 deg with RZ 39 kOhm, 9 uA 63 deg (driver alone, tt)} 640 640 0 0 0.15 0.15 {}
+T {MS: output sink, 6 units = 6 uA, the output stage's quiescent current: M5's gm (about 180 uS) puts the output pole above the crossing; 9 uA read 63 deg against 54 deg (driver alone, tt) but the chain's operating point at slow_cold, input at the bottom, then failed (design note 32)} 640 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=M1 l=8u w=400u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l13 lab=G}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l14 lab=INP}
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l30 lab=G}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l31 lab=OUT}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l32 lab=VDD}
-T {M5: output source; 100u/1u: weak inversion at 9 uA (gm about 250 uS) and about 1 mA when CC pulls its gate down} 640 -60 0 0 0.15 0.15 {}
+T {M5: output source; 100u/1u: weak inversion at 6 uA (gm about 180 uS) and about 1 mA when CC pulls its gate down} 640 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=CC model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 370 0 1 {name=l33 lab=GZ}
 C {devices/lab_pin.sym} 400 430 0 1 {name=l34 lab=OUT}
@@ -67,4 +67,4 @@ T {CC: Miller cap, cap_cmim 45u x 45u = 3.0 pF: the loop crosses near 0.65 MHz w
 C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=RZ w=1e-6 l=150e-6 model=rppd body=VSS b=0 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 170 0 1 {name=l35 lab=G}
 C {devices/lab_pin.sym} 400 230 0 1 {name=l36 lab=GZ}
-T {RZ: nulling resistor, rppd 1u x 150u (39 kOhm), above 1/gm(M5) (4 kOhm): a LHP zero near the output pole; 20 kOhm left 38 deg and the sampled value ringing at 0.8 MHz; 78 kOhm with 1.9 pF read 74 deg but slowed CC's hold on M5's gate, and a sampler's step overshot by 90 mV at slow_cold} 440 180 0 0 0.15 0.15 {}
+T {RZ: nulling resistor, rppd 1u x 150u (39 kOhm), above 1/gm(M5) (6 kOhm): a LHP zero near the output pole; 20 kOhm left 38 deg and the sampled value ringing at 0.8 MHz; 78 kOhm with 1.9 pF read 74 deg but slowed CC's hold on M5's gate, and a sampler's step overshot by 90 mV at slow_cold} 440 180 0 0 0.15 0.15 {}

@@ -560,3 +560,47 @@ the entries were one-line summaries of the attempts.
 Fix: one record per attempt in doc/attempts/ (what changed, the runs and figures,
 the outcome), named by both rows' lists. signoff run now prints each row as
 "fail ... [open]" with its figure, and the error is gone.
+
+## 32. OUT could not drive a switched sampler (review R8): an output driver
+
+What failed: a 5 pF sampler reset to VSS, tracking OUT for 2 us at 1 kS/s
+(benches/sampler.sp), read 155 mV below OUT's settled value at tt with the input at
+the top of its range and 114 mV at the bottom (plain ngspice on the schematic, the
+deck with the tt header and benches/design/chain_schematic.spice).
+Why: OUT was the output pole's node, RO 1.5 MOhm into CO 50 pF; in 2 us RO returns
+almost nothing, so the sampler took its share of the charge on CO and the fixed 5 pF
+(5/60 of 1.9 V).
+Weighed: a larger CO with a smaller RO would need about 19 nF for 0.5 mV; the pole
+moved ahead of the buffer would move REF, the OTRA's ground, which stays.
+Fix: the leaf kuscap_drv, a unity-gain two-stage amplifier from the pole's node PO to
+OUT (spice/kuscap.spice): an NMOS pair 400u/8u on a PMOS mirror 12u/48u, a PMOS
+common-source output 100u/1u on a 6 uA NMOS sink, Miller CC 3.0 pF with RZ 39 kOhm.
+When the sampler pulls OUT down, CC pulls the output device's gate down with it and
+M5 sources what the sampler takes at once. Bias: kuscap_bias has a new output IB_DRV,
+a PMOS copy of its 1 uA (MP3). The bench's sampler is an extra switched 5 pF: the
+fixture's fixed 5 pF stays, so every other row keeps the load it was judged with and
+the driver settles 10 pF while the switch is closed.
+Tried (the driver alone at tt with an ideal 1.5 MOhm and 50 pF before it, the same
+sampler; runs by hand): RZ 20 kOhm with CC 3 pF read 38 deg and rang at 0.8 MHz
+(1.0 mV at the end of the window); RZ 78 kOhm with CC 1.9 pF read 74 deg, but RZ kept
+CC from holding M5's gate, the pair slewed the gate alone and the sampled value
+overshot by 90 mV at slow_cold (0.75 mV at the end, in the chain); a pair 40u/80u
+(strong inversion, more slew per crossing) gave 2.97 uV of its own noise against 1.6;
+a 9 uA sink (63 against 54 deg alone) left the chain's operating point unsolved at
+slow_cold with the input at the bottom ("Transient op started"), 6 uA solves.
+Figures (plain ngspice on the schematic, benches copied with the tt, slow_cold and
+fast_hot headers of benches/design/; tt, slow_cold, fast_hot):
+sampler err_mv 0.259, 0.336, 0.212 (155 mV at tt before); ac stop_db 27.0, 28.9,
+24.1 dB; noise out_uv 7.77, 7.12, 9.12 uV (the driver alone gave 1.6 uV at fast_hot,
+half of it the PMOS mirror's flicker); buffer_loop pm_deg 68.3, 72.3, 64.0 deg (the
+REF buffer's loop 75.1, 77.3, 73.7, the driver's 68.3, 72.3, 64.0 with the switch
+open); supply idd_ua 31.4 uA at tt (22.2 before).
+Cost: 9 uA of supply (tt); noise from 0.5 to 250 Hz up about 0.13 uV at tt; the
+wideband noise (0.5 Hz to 10 MHz) rises from about 18 to 78 uV at tt, since the
+driver's white noise reaches OUT with no pole after it: the stretch row
+noise_wideband (29 uV) no longer holds; area about 5,000 um2 of gate (the pair and
+the mirror) and 2,000 um2 of cap_cmim.
+OUT's source impedance is now the driver's closed-loop output impedance, low at the
+signal's frequencies (estimated, not measured: 1/gm(M5), about 6 kOhm, divided by the
+loop gain, about 1,400 at DC and about 10 at 50 kHz), no longer 1.5 MOhm. The track
+time needed is 2 us, the window tested; shorter windows were not run.
