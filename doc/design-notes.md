@@ -602,5 +602,5 @@ noise_wideband (29 uV) no longer holds; area about 5,000 um2 of gate (the pair a
 the mirror) and 2,000 um2 of cap_cmim.
 OUT's source impedance is now the driver's closed-loop output impedance, low at the
 signal's frequencies (estimated, not measured: 1/gm(M5), about 6 kOhm, divided by the
-loop gain, about 1,400 at DC and about 10 at 50 kHz), no longer 1.5 MOhm. The track
+loop gain, about 1,400 at 1 kHz in the driver alone and falling as 1/f above), no longer 1.5 MOhm. The track
 time needed is 2 us, the window tested; shorter windows were not run.
