@@ -590,7 +590,8 @@ a 9 uA sink (63 against 54 deg alone) left the chain's operating point unsolved 
 slow_cold with the input at the bottom ("Transient op started"), 6 uA solves.
 Figures (plain ngspice on the schematic, benches copied with the tt, slow_cold and
 fast_hot headers of benches/design/; tt, slow_cold, fast_hot):
-sampler err_mv 0.259, 0.336, 0.212 (155 mV at tt before); ac stop_db 27.0, 28.9,
+sampler err_mv 0.259, 0.336, 0.212 (155 mV at tt before; `signoff sim signoff/kuscap.toml
+sampler --corner tt` on the extracted core: 0.259 mV, the operating point solved); ac stop_db 27.0, 28.9,
 24.1 dB; noise out_uv 7.77, 7.12, 9.12 uV (the driver alone gave 1.6 uV at fast_hot,
 half of it the PMOS mirror's flicker); buffer_loop pm_deg 68.3, 72.3, 64.0 deg (the
 REF buffer's loop 75.1, 77.3, 73.7, the driver's 68.3, 72.3, 64.0 with the switch
