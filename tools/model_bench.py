@@ -14,24 +14,31 @@ leaves) set, and $SIGNOFF_DIR its run folder. By hand:
    and CX), and the operating-point guesses of benches/guesses.spice (as benches/chain.spice). (Two more ammeters,
    at the output pole, made the operating point fail at slow_cold: the output pole is
    measured alone, in outpole.sp.)
-     op:     offset (OUT - IN), the supply current less the bench's 1 uA, V(IBIAS);
+     op:     offset (OUT - IN), the buffer's (REF - IN) and the output driver's
+             (OUT - PO), the supply current less the bench's 1 uA, V(IBIAS);
              a second op at 1.1 uA gives the bias input's slope;
      ac:     OUT over the source from 1 Hz to 10 MHz (its -3 dB corner, read by
              tools/corner.py, is the transistors' corner), and Y(CX) = I(VAM)/V(CX);
-     noise:  OUT's noise density from 0.5 to 250 Hz and its integral.
+     noise:  OUT's noise density from 0.5 to 250 Hz and its integral, with each device's
+             share (t_noise.raw, ASCII).
 2. Fit (continuous-time model, model/kuscap.va; each parameter's meaning is there):
      rs   = Re (V(IN) - V(CX)) / I(VAM) at 1 Hz
      gp   = Re Y(CX) at 1 Hz (floored at 0, the model's range; the raw value is printed)
      ceq, rf from Y(CX) at the transistors' own corner fc: Z = 1/(Y - gp - j w cpar) =
           rf + 1/(j w ceq), so ceq = -1/(w Im Z) and rf = Re Z (floored at 1 Ohm)
      cpar stays at the model's default (50 fF): it is not fitted
-     ro, co from the kuscap_out cell alone (outpole.sp: REF driven, VREF and VSS held):
-          Z = V(REF) / I = ro + 1/(j w co) at 1 kHz
-     vos  = V(OUT) - V(IN) at the operating point
+     ro, co from the kuscap_out cell alone (outpole.sp: REF driven, PO on CO only, VREF
+          and VSS held): Z = V(REF) / I = ro + 1/(j w co) at 1 kHz
+     vos  = V(REF) - V(IN), the buffer's, and vosd = V(OUT) - V(PO), the output
+          driver's, at the operating point
+     vnw, vnfl: least squares of S(f) = vnw + vnfl / f to the power density that the
+          output driver's devices (kuscap_drv, xdrv) give OUT in the chain's .noise, in
+          relative error, each point weighted by the band it stands for (floored at 0)
      idd  = the supply current at the operating point less the bench's 1 uA
      rib  = dV(IBIAS) / dI between 1 and 1.1 uA, vib = V(IBIAS) - rib * 1 uA
      inw, infl: least squares on the model's own .noise: OUT's density is linear in them,
-          S(f) = S0(f) + inw B(f) + infl C(f) (three model .noise runs give S0, B, C), fitted
+          S(f) = S0(f) + inw B(f) + infl C(f) (three model .noise runs give S0, B, C; S0
+          with the driver's vnw and vnfl), fitted
           to the transistors' density from 0.5 to 250 Hz, in relative error, each point
           weighted by the band it stands for (floored at 0)
 3. The model with these parameters (tools/model_run.py): its corner from an .ac in the
@@ -40,9 +47,12 @@ leaves) set, and $SIGNOFF_DIR its run folder. By hand:
 
 Prints, as `name = number`: corner_err_pct (model corner against the transistors', %),
 ecg_err_pct, t_corner_hz, m_corner_hz, the fitted ceq_nf, gp_ns (raw), rf_kohm, rs_kohm,
-ro_mohm, co_pf, offset_mv, idd_ua, vib_v, rib_kohm, inw_fa (white noise current,
-fA/rtHz), infl_fa (flicker noise current at 1 Hz, fA/rtHz), noise_uv (the transistors'
-OUT noise, 0.5 to 250 Hz) and model_noise_uv (the fitted model's). Writes the
+ro_mohm, co_pf, offset_mv, drv_offset_mv (vosd), idd_ua, vib_v, rib_kohm, inw_fa (white
+noise current, fA/rtHz), infl_fa (flicker noise current at 1 Hz, fA/rtHz), vnw_nv (the
+driver's white noise voltage, nV/rtHz), vnfl_nv (its flicker noise voltage at 1 Hz,
+nV/rtHz), drv_noise_uv (the driver's devices' share of the transistors' OUT noise, 0.5 to
+250 Hz), noise_uv (the transistors' OUT noise, 0.5 to 250 Hz) and model_noise_uv (the
+fitted model's). Writes the
 parameters to params.txt in the run folder. Exits non-zero, with a message and no
 figures of the failed step, when any simulation, read, measure or fit fails.
 """
@@ -57,6 +67,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import corner  # noqa: E402
 import model_run  # noqa: E402
+import noise_top  # noqa: E402
 from model_run import RunError  # noqa: E402
 
 FIXTURE = os.path.join(ROOT, "benches", "fixture.spice")
@@ -64,6 +75,7 @@ GUESSES = os.path.join(ROOT, "benches", "guesses.spice")
 TOP = os.path.join(ROOT, "spice", "kuscap.spice")
 BIAS_A = 1e-6      # the bench's bias current (benches/fixture.spice)
 NOISE_PTS = 40     # points a decade of the .noise runs, as the noise bench (transistors and model alike)
+DRV = ".xdrv."     # the output driver's devices in the noise record (xdut.xdrv of kuscap_am)
 
 
 def _read(path):
@@ -135,7 +147,11 @@ def run_transistors(run, header, netlist):
         "let m_off = (v(out) - v(in)) * 1000",
         "let m_idd = -i(vdd)",
         "let m_vib = v(ibias)",
+        "let m_bo = (v(xdut.ref) - v(in)) * 1000",
+        "let m_do = (v(out) - v(xdut.po)) * 1000",
         "echo \"op_offset_mv = $&m_off\"",
+        "echo \"op_buf_offset_mv = $&m_bo\"",
+        "echo \"op_drv_offset_mv = $&m_do\"",
         "echo \"op_idd_a = $&m_idd\"",
         "echo \"op_vib1_v = $&m_vib\"",
         "set wr_vecnames",
@@ -143,9 +159,11 @@ def run_transistors(run, header, netlist):
         "option numdgt=12",
         "ac dec 50 1 1e7",
         "wrdata t_ac.txt v(out) v(cx) v(in) i(v.xdut.vam)",
-        "noise v(out) vsrc dec %d 0.5 250" % NOISE_PTS,
+        "noise v(out) vsrc dec %d 0.5 250 1" % NOISE_PTS,
         "setplot noise1",
         "wrdata t_noise.txt onoise_spectrum",
+        "set filetype=ascii",
+        "write t_noise.raw",
         "setplot noise2",
         "let m_nt = onoise_total * 1e6",
         "echo \"noise_total_uv = $&m_nt\"",
@@ -160,7 +178,8 @@ def run_transistors(run, header, netlist):
         f.write("\n".join(deck) + "\n")
     out = model_run._ngspice(run, "transistors.sp", "transistors.log")
     fig = {k: model_run._figure(out, k, "transistors.log") for k in
-           ("op_offset_mv", "op_idd_a", "op_vib1_v", "op_vib2_v", "noise_total_uv")}
+           ("op_offset_mv", "op_buf_offset_mv", "op_drv_offset_mv", "op_idd_a", "op_vib1_v",
+            "op_vib2_v", "noise_total_uv")}
     return fig
 
 
@@ -171,7 +190,7 @@ def run_outpole(run, header, netlist):
         "* Generated by tools/model_bench.py; do not edit.",
         ".include %s" % header,
         ".include %s" % netlist,
-        "xout ref out vref 0 kuscap_out",
+        "xout ref po vref 0 kuscap_out",
         "vref vref 0 {vdd/2}",
         "vin ref 0 dc {vdd/2} ac 1",
         ".control",
@@ -238,7 +257,8 @@ def fit(run, fig, cpar):
     raw["rf"] = z.real
     p["rf"] = max(z.real, 1.0)
     p["ro"], p["co"] = fig["ro"], fig["co"]
-    p["vos"] = fig["op_offset_mv"] / 1000
+    p["vos"] = fig["op_buf_offset_mv"] / 1000
+    p["vosd"] = fig["op_drv_offset_mv"] / 1000
     p["idd"] = fig["op_idd_a"] - BIAS_A
     p["rib"] = (fig["op_vib2_v"] - fig["op_vib1_v"]) / (0.1 * BIAS_A)
     p["vib"] = fig["op_vib1_v"] - p["rib"] * BIAS_A
@@ -270,6 +290,43 @@ def _noise_density(path):
     if len(f) < 5:
         raise RunError("%s: %d points, too few for the noise fit" % (path, len(f)))
     return f, s
+
+
+def fit_drv_noise(run):
+    """vnw, vnfl and the driver's integrated share (uV) from the chain's per-device noise."""
+    path = os.path.join(run, "t_noise.raw")
+    try:
+        names, data = noise_top.read_ascii_raw(path)
+        devs = [d for d in noise_top.top_devices(names) if DRV in d]
+    except (OSError, ValueError) as e:
+        raise RunError("%s: %s" % (path, e)) from None
+    if not devs:
+        raise RunError("%s: no device of the output driver (%s) in the noise record" % (path, DRV))
+    freq = data[names[0]]
+    sd = [sum(data["onoise_" + d][k] ** 2 for d in devs) for k in range(len(freq))]
+    # S = vnw + vnfl / f in relative error, weighted by the band each point stands for
+    rows = []
+    for fr, t in zip(freq, sd):
+        if not (fr > 0 and t > 0):
+            raise RunError("%s: the driver's noise density is not positive at %g Hz" % (path, fr))
+        wgt = math.sqrt(fr) / t
+        rows.append((wgt, wgt / fr, t * wgt))
+    saa = sum(r[0] * r[0] for r in rows)
+    sbb = sum(r[1] * r[1] for r in rows)
+    sab = sum(r[0] * r[1] for r in rows)
+    say = sum(r[0] * r[2] for r in rows)
+    sby = sum(r[1] * r[2] for r in rows)
+    det = saa * sbb - sab * sab
+    if not det > 0:
+        raise RunError("driver noise fit: the white and flicker parts can't be told apart")
+    vw = (say * sbb - sby * sab) / det
+    vf = (sby * saa - say * sab) / det
+    if vw < 0:
+        vw, vf = 0.0, max(sby / sbb, 0.0)
+    elif vf < 0:
+        vw, vf = max(say / saa, 0.0), 0.0
+    share = noise_top.integrate(freq, [math.sqrt(t) for t in sd]) * 1e6
+    return vw, vf, share
 
 
 def model_noise(run, header, params, osdi, tag):
@@ -359,6 +416,7 @@ def main(argv=None):
         fig["ro"], fig["co"] = run_outpole(run, header, netlist)
         cpar = model_run.model_params()["cpar"]
         t_fc, p, raw = fit(run, fig, cpar)
+        p["vnw"], p["vnfl"], drv_noise = fit_drv_noise(run)
         p["inw"], p["infl"] = fit_noise(run, header, p, osdi)
         with open(os.path.join(run, "params.txt"), "w") as f:
             f.write("# Kuscap model parameters fitted by tools/model_bench.py at this corner\n")
@@ -383,11 +441,15 @@ def main(argv=None):
         ("ro_mohm", p["ro"] / 1e6),
         ("co_pf", p["co"] * 1e12),
         ("offset_mv", fig["op_offset_mv"]),
+        ("drv_offset_mv", fig["op_drv_offset_mv"]),
         ("idd_ua", p["idd"] * 1e6),
         ("vib_v", p["vib"]),
         ("rib_kohm", p["rib"] / 1e3),
         ("inw_fa", math.sqrt(p["inw"]) * 1e15),
         ("infl_fa", math.sqrt(p["infl"]) * 1e15),
+        ("vnw_nv", math.sqrt(p["vnw"]) * 1e9),
+        ("vnfl_nv", math.sqrt(p["vnfl"]) * 1e9),
+        ("drv_noise_uv", drv_noise),
         ("noise_uv", fig["noise_total_uv"]),
         ("model_noise_uv", m_noise),
     ]
