@@ -282,11 +282,13 @@ def main():
     verdict = report.get("verdict")
     mp = ["| parameter | unit | " + " | ".join(CORNERS) + " |", "|---|---|---|---|---|"]
     for k, u in [("ceq_nf", "nF"), ("gp_ns", "nS"), ("rf_kohm", "kOhm"), ("rs_kohm", "kOhm"),
-                 ("ro_mohm", "MOhm"), ("co_pf", "pF"), ("offset_mv", "mV"), ("idd_ua", "uA"),
+                 ("ro_mohm", "MOhm"), ("co_pf", "pF"), ("offset_mv", "mV"),
+                 ("drv_offset_mv", "mV"), ("idd_ua", "uA"),
                  ("vib_v", "V"), ("rib_kohm", "kOhm"), ("inw_fa", "fA/rtHz"),
-                 ("infl_fa", "fA/rtHz at 1 Hz"), ("t_corner_hz", "Hz"), ("m_corner_hz", "Hz"),
-                 ("corner_err_pct", "%"), ("ecg_err_pct", "%"), ("noise_uv", "uV"),
-                 ("model_noise_uv", "uV")]:
+                 ("infl_fa", "fA/rtHz at 1 Hz"), ("vnw_nv", "nV/rtHz"),
+                 ("vnfl_nv", "nV/rtHz at 1 Hz"), ("t_corner_hz", "Hz"), ("m_corner_hz", "Hz"),
+                 ("corner_err_pct", "%"), ("ecg_err_pct", "%"), ("drv_noise_uv", "uV"),
+                 ("noise_uv", "uV"), ("model_noise_uv", "uV")]:
         mp.append("| %s | %s | %s |" % (k, u, " | ".join(fmt(model[c].get(k)) for c in CORNERS)))
     ps = ["| figure | " + " | ".join(CORNERS) + " |", "|---|---|---|---|"]
     for k in ["psrr_50hz_db", "psrr_1khz_db", "psrr_100khz_db", "psrr_worst_db", "psrr_worst_hz"]:
@@ -397,8 +399,10 @@ corner; source: model, the model bench of the signoff run.
 Fitted from short runs of the extracted core and the blocks at that corner, then the
 model run in the same fixture (model_corner and model_ecg are the rows above).
 gp_ns and rf_kohm are printed as fitted; the model takes gp at 0 where the fit is
-negative. noise_uv is the transistors' OUT noise from 0.5 to 250 Hz, model_noise_uv
-the model's with the fitted noise currents.
+negative. offset_mv is OUT over IN, drv_offset_mv the output driver's share of it
+(OUT over the output pole's node PO). noise_uv is the transistors' OUT noise from 0.5
+to 250 Hz, drv_noise_uv the output driver's devices' share of it, model_noise_uv the
+model's with the fitted noise currents and the driver's fitted noise voltage.
 
 {model_table}
 

@@ -102,8 +102,11 @@ listed; 300.6 mV from the ramped state).
 
 The model rows come from the model bench (tools/model_bench.py, a command
 bench): at each corner it runs the extracted core and the blocks briefly (op,
-ac with Y(CX), .noise), fits the Verilog-A model's parameters (model/kuscap.va,
-compiled by OpenVAF: `make model`), runs the model in the same fixture, and
+ac with Y(CX), .noise with each device's share), fits the Verilog-A model's
+parameters (model/kuscap.va, compiled by OpenVAF: `make model`; the output
+driver is a unity-gain stage from the pole's node to OUT with its offset and a
+noise voltage fitted to the driver's devices' share of OUT's noise), runs the
+model in the same fixture, and
 compares its -3 dB corner, read by the corner script tools/corner.py, with the
 transistors'; the model then carries a 10 s synthetic ECG (tools/ecg.py)
 against an ideal first-order filter at its own corner. Its fitted parameters
