@@ -605,3 +605,32 @@ OUT's source impedance is now the driver's closed-loop output impedance, low at 
 signal's frequencies (estimated, not measured: 1/gm(M5), about 6 kOhm, divided by the
 loop gain, about 1,400 at 1 kHz in the driver alone and falling as 1/f above), no longer 1.5 MOhm. The track
 time needed is 2 us, the window tested; shorter windows were not run.
+
+### 32a. The driver's wideband noise (noise_wideband): not yet met
+
+What failed: noise.out_wide_uv (0.5 Hz to 10 MHz) reads 78.4 uV at tt and 74 uV at
+slow_cold with the driver (limit 29 uV; 18 uV before it).
+Why (a wideband .noise of the schematic chain at tt, 0.5 Hz to 10 MHz, tools/noise_top.py
+on its spectra): the driver gives 70 uV of it, between 50 kHz and 5 MHz. RZ 40 uV (above
+the loop's crossing M5 is diode-connected through CC and RZ, so RZ's noise reaches OUT
+in full up to gm5/C(OUT), about 3.5 MHz), M1 and M2 27 and 26 uV, MT 22 uV and the bias
+chain (MB, kuscap_bias's MP3, MP1, MN2) 14 to 18 uV each (the mirror M3/M4, 12u/48u, has
+its pole near 160 kHz, below the 690 kHz crossing, so above it the tail's noise reaches
+G unbalanced), M5 21 uV.
+Bound: for a weakly inverted pair the in-loop noise is about kT·n(1 + mirror)/CC
+whatever the pair's current, since the crossing gm1/CC has to stay near 0.6 MHz for a
+2 us track to 0.5 mV; the output stage adds about kT·(n/2 + RZ·gm5)/C(OUT). Under 22 uV
+for the driver needs some 30 pF in each (or a first stage whose Gm is a fraction of its
+pair's gm, e.g. split cascodes), or a settling bandwidth the sampler does not allow.
+Tried (plain ngspice on the schematic chain, the driver as a parameterised copy; the
+driver alone with an ideal 1.5 MOhm and 50 pF before it for the loop gain):
+- RF, rhigh 2 MOhm from MB's diode to the gates of MT and MS (their gate capacitance, a
+  pole near 20 kHz): 78.3 to 70.6 uV tt, 67.3 slow_cold, 76.7 fast_hot, every other row
+  unchanged at tt; but the sampler's operating point at slow_cold with the input at the
+  bottom then failed ("Transient op started", 0.768 mV), with 1 and 2.7 MOhm too. Not kept.
+- RF with a faster mirror (24u/24u), RZ 20 kOhm, CC 3.4 pF: 60.4 uV tt, 55.9 slow_cold;
+  the sampler read 0.546 mV at fast_hot. Not kept.
+- RZ 20 kOhm, CC 3.75 pF: 60.2 uV, sampler 1.48 mV at tt. RZ 0 with CC 6 to 9 pF (driver
+  alone): 45 to 51 uV, 2.8 to 5.1 mV. 30 pF on OUT with 3 uA a side and CC 9 pF: 34 to
+  42 uV, the loop rang (40 deg or less), 1.7 to 32 mV.
+State: the driver is unchanged; noise_wideband stays missed (stretch row).
