@@ -9,7 +9,7 @@
 # run` signs off. psrr (no row) and the model bench run here too.
 set -u
 cd "$(dirname "$0")/.."
-benches=${*:-ac noise thd offset supply ceq otra_loop buffer_loop port_p_loop port_n_loop startup step ripple psrr model}
+benches=${*:-ac noise thd offset supply ceq otra_loop buffer_loop port_p_loop port_n_loop startup op_default step ripple psrr model}
 mkdir -p build/sim
 rm -f build/sim/*.log build/sim/table.md
 printf '%s\n' $benches | xargs -P 4 -I{} sh -c \
