@@ -560,3 +560,30 @@ the entries were one-line summaries of the attempts.
 Fix: one record per attempt in doc/attempts/ (what changed, the runs and figures,
 the outcome), named by both rows' lists. signoff run now prints each row as
 "fail ... [open]" with its figure, and the error is gone.
+
+## 32. The start-up bench never saw a late bias; no row tried the unaided operating point
+
+What failed: the start-up bench took its bias from the fixture's ideal 1 uA
+source, which drives its full current at VDD = 0, so the chain always started
+with its bias already there (review finding R12); and every bench found its
+operating point with guesses and gmin stepping first (notes 5 and 30), so no row
+asked whether ngspice's defaults, unaided, find the state that a supply ramp
+reaches (R7).
+Fix (benches only): benches/startup.sp runs the 100 us supply ramp twice, with
+the bias as a PWL that follows the supply and with the bias held at 0 until 5 ms
+and then stepped up in 10 us (105 ms run); its rows take the worse run, and each
+run's figures are printed. benches/op_default.sp (row op_default, at most 5 mV)
+solves op from fixture.spice alone with ngspice's defaults and compares V(CX),
+V(O), V(VP) and V(VN) with the end of the same two ramps; a fallback to the
+transient operating point, or an OUT more than 0.1 V off mid-supply, fails it.
+Runs (signoff sim, extracted core, 2026-12-25): at tt the start-up rows hold
+(settle_ms 1.19 ms following, 13.0 ms late, 8 ms after the bias arrives); at
+slow_cold neither ramp settles: OUT ends 17.3 mV above mid-supply, O 63.5 mV
+above OUT and VP, VN climb at 2.54 V/s at 100 ms (state_err_mv 81.0, settle_ms
+at its 105 ms run length, port_err_mv 246.4); the same deck with the bias left
+at its DC settles in 0.76 ms (a hand copy at slow_cold). op_default reads
+6.0 mV at tt (gmin stepping solved it; VP and VN 6.0 mV above the following
+ramp's end, CX and O within 7 uV); at slow_cold gmin and source stepping fail, the
+transient fallback leaves OUT at 1.233 V and VP at 0.073 V (err_mv 1690.8 mV) and
+the bench ends with an error. The circuit's fix is R7's DC path for the ports;
+these rows miss until it is in.
