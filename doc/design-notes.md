@@ -581,7 +581,8 @@ Runs (signoff sim, extracted core, 2026-12-25): at tt the start-up rows hold
 slow_cold neither ramp settles: OUT ends 17.3 mV above mid-supply, O 63.5 mV
 above OUT and VP, VN climb at 2.54 V/s at 100 ms (state_err_mv 81.0, settle_ms
 at its 105 ms run length, port_err_mv 246.4); the same deck with the bias left
-at its DC settles in 0.76 ms (a hand copy at slow_cold). op_default reads
+at its DC settles in 0.76 ms (a copy of the deck without the bias's alter, run
+with ngspice at slow_cold). op_default reads
 6.0 mV at tt (gmin stepping solved it; VP and VN 6.0 mV above the following
 ramp's end, CX and O within 7 uV); at slow_cold gmin and source stepping fail, the
 transient fallback leaves OUT at 1.233 V and VP at 0.073 V (err_mv 1690.8 mV) and
