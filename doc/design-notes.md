@@ -583,8 +583,8 @@ above OUT and VP, VN climb at 2.54 V/s at 100 ms (state_err_mv 81.0, settle_ms
 at its 105 ms run length, port_err_mv 246.4); the same deck with the bias left
 at its DC settles in 0.76 ms (a copy of the deck without the bias's alter, run
 with ngspice at slow_cold). op_default reads
-6.0 mV at tt (gmin stepping solved it; VP and VN 6.0 mV above the following
-ramp's end, CX and O within 7 uV); at slow_cold gmin and source stepping fail, the
+6.0 mV at tt (gmin stepping solved it; its VP and VN 6.0 mV above the following
+ramp's end and 4.2 mV above the late one's, CX and O within 7 uV); at slow_cold gmin and source stepping fail, the
 transient fallback leaves OUT at 1.233 V and VP at 0.073 V (err_mv 1690.8 mV) and
 the bench ends with an error. The circuit's fix is R7's DC path for the ports;
 these rows miss until it is in.
