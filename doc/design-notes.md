@@ -586,5 +586,8 @@ with ngspice at slow_cold). op_default reads
 6.0 mV at tt (gmin stepping solved it; its VP and VN 6.0 mV above the following
 ramp's end and 4.2 mV above the late one's, CX and O within 7 uV); at slow_cold gmin and source stepping fail, the
 transient fallback leaves OUT at 1.233 V and VP at 0.073 V (err_mv 1690.8 mV) and
-the bench ends with an error. The circuit's fix is R7's DC path for the ports;
+the bench ends with an error. At fast_hot the start-up rows hold (settle_ms 12.2 ms,
+port_err_mv 90.5 from the late ramp) and op_default reads 91.0 mV: gmin stepping
+solved it, and the late ramp leaves VP and VN 91.0 mV above the operating point's.
+The circuit's fix is R7's DC path for the ports;
 these rows miss until it is in.
