@@ -1,6 +1,8 @@
-* Kuscap bench fixture: the chain as the benches use it. Included by benches/chain.spice
-* (the extracted core, with its operating-point guesses) and by
-* benches/design/chain_schematic.spice (the schematic core, for the design runs).
+* Kuscap bench fixture: the chain as the benches use it, included by every whole-chain
+* deck, on the extracted core (signoff) and on the schematic core (signoff sim
+* --schematic, the design runs) alike. No operating-point guesses and no solver options:
+* the ports' bias-set DC path gives the chain an operating point that ngspice finds with
+* its defaults (design note 34; row op_default).
 * What the chain sees in use: the bench supplies VDD (set by each deck, at {vdd}),
 * VREF at mid-supply and the 1 uA bias; the ECG source drives IN through a real
 * 10 kOhm source impedance (kit rppd), and OUT is loaded by the 5 pF sampling

@@ -1,11 +1,14 @@
 * Kuscap bench offset: output minus input at DC, from a settled transient.
 * Run once per mismatch sample; prints the signed out_mv.
-.include benches/chain.spice
+.include benches/fixture.spice
 vdd vdd 0 {vdd}
 vsrc src 0 dc {vdd/2}
-.options abstol=1e-15 method=gear
+* the operating point with ngspice's defaults (as a user's deck finds it); the transient
+* options after it, so the transient starts from that solution
 .control
 set num_threads=1
+op
+option abstol=1e-15 method=gear
 tran 20u 20m
 let m_off = -1000
 let m_d = v(out) - v(src)

@@ -14,7 +14,7 @@
 * against OUT's settled value, the mean of V(OUT) over the 20 us before the window.
 * Prints err_top_mv and err_bot_mv, the largest |sampled - settled| of each run,
 * err_mv, the larger of the two, and out_top_v and out_bot_v (OUT settled, last sample).
-.include benches/chain.spice
+.include benches/fixture.spice
 vdd vdd 0 {vdd}
 * the source: mid-supply plus the level (alter'd between the runs)
 vsrc src srcm dc 0.25
@@ -31,9 +31,12 @@ vtrk trk 0 pulse(0 {vdd} 0.2m 5n 5n 2u 1m)
 vtrkb trkb 0 pulse({vdd} 0 0.2m 5n 5n 2u 1m)
 vrst rst 0 pulse({vdd} 0 0.012m 5n 5n 0.983m 1m)
 * the figure resolves 0.5 mV of 2 V
-.options reltol=1e-4 method=gear
+* the operating point with ngspice's defaults (as a user's deck finds it); the transient
+* options after it, so the transient starts from that solution
 .control
 set num_threads=1
+op
+option reltol=1e-4 method=gear
 save out sc src trk
 * ---- top of the input range ----
 tran 1u 5.3m 0 1u

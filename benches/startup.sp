@@ -18,16 +18,18 @@
 * input's swing then adds to or takes from the gain stage's headroom.
 * Each run's figures are printed with its name (settle_ms_follow, ..., port_err_mv_late);
 * settle_ms, state_err_mv, idd_err_pct and port_err_mv are the worse of the two runs.
-.include benches/chain.spice
+.include benches/fixture.spice
 * vdd starts flat at its full value, so that op solves the working state; the ramp
 * from 0 V in 100 us is put in its place (alter) before the transients.
 vdd vdd 0 dc {vdd} pwl(0 {vdd} 100u {vdd})
 * the ECG source's mid-supply DC follows the supply like VREF
 esrc src 0 vdd 0 0.5
-.options reltol=1e-4 method=gear
+* the operating point with ngspice's defaults (as a user's deck finds it); the transient
+* options after it, so the transients start from that solution
 .control
 set num_threads=1
 op
+option reltol=1e-4 method=gear
 let m_vdd0 = v(vdd)
 let m_out0 = v(out)
 let m_o0 = v(xdut.o)

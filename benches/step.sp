@@ -16,7 +16,7 @@
 *              beside the chain (RREF, CREF), not in it.
 * Also ramp_out_err_mv: |V(OUT) - source| just before the ramp run's first step (how
 * far the ramp left OUT from its settled level; the startup bench judges this).
-.include benches/chain.spice
+.include benches/fixture.spice
 * vdd starts flat at its full value, so that op solves the working state; the ramp
 * run puts the ramp from 0 V in its place (alter), as benches/startup.sp does
 vdd vdd 0 dc {vdd} pwl(0 {vdd} 100u {vdd})
@@ -26,13 +26,14 @@ vstep src srcm dc 0.25 ac 1 pwl(0 0.25 5m 0.25 5.01m -0.25 20m -0.25 20.01m 0.25
 * the ideal reference: R = 1 MOhm, C set to the chain's corner after the ac run
 rref src ideal 1meg
 cref ideal 0 1n
-* VP sits on a TOhm pseudo-resistor: resolve fA there (as thd and offset do, design review DR9);
-* the default reltol, with which the operating point solves at every corner (design note 6)
-.options abstol=1e-15 method=gear
+* the operating point with ngspice's defaults (as a user's deck finds it); then, for the
+* transients, which start from that solution, abstol 1e-15 (as thd and offset: the ports'
+* DC path carries fA to pA, design review DR9)
 .control
 set num_threads=1
 save vdd out ideal src xdut.xcore.xotra_csg
 op
+option abstol=1e-15 method=gear
 let m_out0 = v(out)
 let m_src0 = v(src)
 let m_vnom = v(vdd)

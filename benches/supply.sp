@@ -1,11 +1,14 @@
 * Kuscap bench supply: idle current from VDD at the end of a settled transient
 * (the bench's 1 uA bias is drawn from VDD too and is counted).
-.include benches/chain.spice
+.include benches/fixture.spice
 vdd vdd 0 {vdd}
 vsrc src 0 dc {vdd/2}
-.options reltol=1e-4 method=gear
+* the operating point with ngspice's defaults (as a user's deck finds it); the transient
+* options after it, so the transient starts from that solution
 .control
 set num_threads=1
+op
+option reltol=1e-4 method=gear
 tran 20u 20m
 let m_idd = 1
 meas tran m_idd avg i(vdd) from=15m to=20m

@@ -5,13 +5,16 @@
 * points, exactly 40 ms), and each harmonic of 50 Hz found by its own Fourier sum
 * over those points (exact for a periodic signal; no zero padding, no window).
 * Prints thd_db: harmonics 2 to 9 of v(out) against its fundamental.
-.include benches/chain.spice
+.include benches/fixture.spice
 vdd vdd 0 {vdd}
 vsrc src 0 dc {vdd/2} sin({vdd/2} 0.25 50 0 0 0)
-* port currents are nA: resolve them (design review DR9)
-.options abstol=1e-15 method=gear
+* the operating point with ngspice's defaults (as a user's deck finds it); then, for the
+* transient, which starts from that solution, abstol 1e-15: port currents are nA, resolve
+* them (design review DR9)
 .control
 set num_threads=1
+op
+option abstol=1e-15 method=gear
 tran 20u 60m 20m 20u
 linearize v(out)
 let m_np = length(time) - 1

@@ -91,34 +91,33 @@ T {CFP 4 x 5 pF = 20 pF: equal to Cs, so VP swings only +-(v - VREF) about REF
 top plate on P, bottom plate (substrate parasitic) on the driven VP} -260 100 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -300 120 0 1 {name=l33 lab=P}
 C {devices/lab_pin.sym} -300 180 0 1 {name=l34 lab=VP}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 300 0 0 {name=MRAP l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MRAP..MRDP 2u/1u: pseudo-resistor, the DC path of CFP: two anti-parallel pairs of
-diode-connected PMOS in series (inner node PM). 1.1 TOhm near 0 V at tt (0.007 Hz with CFP),
-so the ECG band sees a pure charge amplifier; each pair sees half of the up to 0.25 V
-across CFP: 0.6 pA at 0.25 V at tt, 32 pA at ff 70 C (0.04 % and 2 % of the 1.5 nA in CFP).
-Near 0 V at ss 0 C it conducts twice as much as one 1u/2u pair, with which the operating
-point failed at slow_cold (design note 6). Figures: DC sweeps of the stack alone, by hand.
-The operating point at ss, 0 C puts VP about 0.2 V below P (fA against TOhm); 3u/1u moved
-that to -29 mV but its operating point failed at slow_cold (design note 14)} -260 230 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} -280 270 0 1 {name=l35 lab=PM}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 300 0 0 {name=MRAP l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MRAP..MRDP 4u/1u: the guide in parallel with the bias-set element MQNP/MQPP: two anti-parallel
+pairs of diode-connected PMOS in series, inner node MXP (the element's own middle node, so it has no
+floating node of its own), wells on VP, the port amplifier's driven output (no well on P or MXP).
+Near 0 V it conducts fA (TOhm), so the element below sets the DC; beyond the signal swing it
+conducts nA and gives the operating point (and a start-up from any state) a path that grows with
+the error: without it the bias-set element alone left ngspice in false states (design note 34).
+The same guide sits on N (MRAN..MRDN), so its current at the 0.25 V swing cancels in I(P) - I(N)} -260 230 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -280 270 0 1 {name=l35 lab=MXP}
 C {devices/lab_pin.sym} -320 300 0 0 {name=l36 lab=VP}
 C {devices/lab_pin.sym} -280 330 0 1 {name=l37 lab=VP}
-C {devices/lab_pin.sym} -280 300 0 1 {name=l38 lab=PM}
-C {sg13g2_pr/sg13_hv_pmos.sym} -100 300 0 0 {name=MRBP l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -280 300 0 1 {name=l38 lab=VP}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 300 0 0 {name=MRBP l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 270 0 1 {name=l39 lab=VP}
-C {devices/lab_pin.sym} -120 300 0 0 {name=l40 lab=PM}
-C {devices/lab_pin.sym} -80 330 0 1 {name=l41 lab=PM}
+C {devices/lab_pin.sym} -120 300 0 0 {name=l40 lab=MXP}
+C {devices/lab_pin.sym} -80 330 0 1 {name=l41 lab=MXP}
 C {devices/lab_pin.sym} -80 300 0 1 {name=l42 lab=VP}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 400 0 0 {name=MRCP l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 400 0 0 {name=MRCP l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -280 370 0 1 {name=l90 lab=P}
-C {devices/lab_pin.sym} -320 400 0 0 {name=l91 lab=PM}
-C {devices/lab_pin.sym} -280 430 0 1 {name=l92 lab=PM}
-C {devices/lab_pin.sym} -280 400 0 1 {name=l93 lab=P}
-C {sg13g2_pr/sg13_hv_pmos.sym} -100 400 0 0 {name=MRDP l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -80 370 0 1 {name=l94 lab=PM}
+C {devices/lab_pin.sym} -320 400 0 0 {name=l91 lab=MXP}
+C {devices/lab_pin.sym} -280 430 0 1 {name=l92 lab=MXP}
+C {devices/lab_pin.sym} -280 400 0 1 {name=l93 lab=VP}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 400 0 0 {name=MRDP l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -80 370 0 1 {name=l94 lab=MXP}
 C {devices/lab_pin.sym} -120 400 0 0 {name=l95 lab=P}
 C {devices/lab_pin.sym} -80 430 0 1 {name=l96 lab=P}
-C {devices/lab_pin.sym} -80 400 0 1 {name=l97 lab=PM}
+C {devices/lab_pin.sym} -80 400 0 1 {name=l97 lab=VP}
 T {---- port N: the same charge amplifier holding N at REF ----} -1000 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -900 550 0 0 {name=MTN l=4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MTN 20u/4u: as MTP} -860 500 0 0 0.15 0.15 {}
@@ -217,3 +216,117 @@ the emulated C turned into an inductor above 2 kHz (design note 3); 10 MOhm put 
 crossover at 0.5 MHz, past the ports' poles (design note 8)} 1240 100 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1200 120 0 1 {name=l107 lab=XC}
 C {devices/lab_pin.sym} 1200 180 0 1 {name=l108 lab=O}
+T {---- the ports' DC path: a bias-set pseudo-resistor on each port (design note 34) ----} 1500 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MQNP l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MQNP 1u/4u (NMOS on P) and MQPP 1u/4u (PMOS on VP), in series through MXP: the DC path of CFP. Their
+gates GN and GP sit a replica's Vgs above and below REF (P sits at REF), so the pair's conductance is set
+by the generator below, not by leakage: 3.6, 2.8 and 4.4 pS near 0 V at tt, ss 0 C and ff 70 C (a corner
+near 0.03 Hz with CFP, 4kT G = 0.25 fA/rtHz against R2's 10 fA/rtHz), and it saturates at +0.6 pA
+(VP above P) and -0.1 to -0.2 pA across the signal swing: no signal current to speak of.
+Figures: DC sweeps of one port's path alone (design note 34)} 1540 -50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1520 -30 0 1 {name=l201 lab=P}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l202 lab=GN}
+C {devices/lab_pin.sym} 1520 30 0 1 {name=l203 lab=MXP}
+C {devices/lab_pin.sym} 1520 0 0 1 {name=l204 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MQPP l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MQPP 1u/4u: see MQNP; well on VDD} 1840 -50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1820 -30 0 1 {name=l205 lab=MXP}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l206 lab=GP}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=l207 lab=VP}
+C {devices/lab_pin.sym} 1820 0 0 1 {name=l208 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 200 0 0 {name=MQNN l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MQNN 1u/4u: as MQNP, on N (the same element on both ports: its currents cancel in I(P) - I(N))} 1540 150 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1520 170 0 1 {name=l209 lab=N}
+C {devices/lab_pin.sym} 1480 200 0 0 {name=l210 lab=GN}
+C {devices/lab_pin.sym} 1520 230 0 1 {name=l211 lab=MXN}
+C {devices/lab_pin.sym} 1520 200 0 1 {name=l212 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 200 0 0 {name=MQPN l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MQPN 1u/4u: as MQPP, on VN} 1840 150 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1820 170 0 1 {name=l213 lab=MXN}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=l214 lab=GP}
+C {devices/lab_pin.sym} 1820 230 0 1 {name=l215 lab=VN}
+C {devices/lab_pin.sym} 1820 200 0 1 {name=l216 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MRAN l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MRAN..MRDN 4u/1u: the guide on N, as MRAP..MRDP (inner node MXN, wells on VN)} 2140 -50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2120 -30 0 1 {name=l217 lab=MXN}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l218 lab=VN}
+C {devices/lab_pin.sym} 2120 30 0 1 {name=l219 lab=VN}
+C {devices/lab_pin.sym} 2120 0 0 1 {name=l220 lab=VN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=MRBN l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -30 0 1 {name=l221 lab=VN}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l222 lab=MXN}
+C {devices/lab_pin.sym} 2420 30 0 1 {name=l223 lab=MXN}
+C {devices/lab_pin.sym} 2420 0 0 1 {name=l224 lab=VN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 200 0 0 {name=MRCN l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 170 0 1 {name=l225 lab=N}
+C {devices/lab_pin.sym} 2080 200 0 0 {name=l226 lab=MXN}
+C {devices/lab_pin.sym} 2120 230 0 1 {name=l227 lab=MXN}
+C {devices/lab_pin.sym} 2120 200 0 1 {name=l228 lab=VN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 200 0 0 {name=MRDN l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 170 0 1 {name=l229 lab=MXN}
+C {devices/lab_pin.sym} 2380 200 0 0 {name=l230 lab=N}
+C {devices/lab_pin.sym} 2420 230 0 1 {name=l231 lab=N}
+C {devices/lab_pin.sym} 2420 200 0 1 {name=l232 lab=VN}
+T {---- the generator of GN and GP: REF-referenced, drawing no current from REF ----} 1500 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 450 0 0 {name=MLTA l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MLTA 1u/4u: follower from REF (its gate only: REF carries no generator current), 40 nA; with MLTB
+(100 times its width at the same current) it puts TB = REF - nUt ln(100) (translinear), so GN - REF is
+MLTC's Vgs less that: the element's current is MLTC's 40 nA x (1u/100u) x (1/100)} 1540 400 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1520 420 0 1 {name=l233 lab=VDD}
+C {devices/lab_pin.sym} 1480 450 0 0 {name=l234 lab=REF}
+C {devices/lab_pin.sym} 1520 480 0 1 {name=l235 lab=TA}
+C {devices/lab_pin.sym} 1520 450 0 1 {name=l236 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 450 0 0 {name=MLTB l=4u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MLTB 100u/4u, 10 fingers: diode at 40 nA, the wide half of the ratio (TB sits near REF)} 1840 400 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1820 420 0 1 {name=l237 lab=TB}
+C {devices/lab_pin.sym} 1780 450 0 0 {name=l238 lab=TB}
+C {devices/lab_pin.sym} 1820 480 0 1 {name=l239 lab=TA}
+C {devices/lab_pin.sym} 1820 450 0 1 {name=l240 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 450 0 0 {name=MLTC l=4u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MLTC 100u/4u, 10 fingers: the replica diode of MQNP/MQNN at 40 nA, its source at TB} 2140 400 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2120 420 0 1 {name=l241 lab=GN}
+C {devices/lab_pin.sym} 2080 450 0 0 {name=l242 lab=GN}
+C {devices/lab_pin.sym} 2120 480 0 1 {name=l243 lab=TB}
+C {devices/lab_pin.sym} 2120 450 0 1 {name=l244 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 450 0 0 {name=MLTF l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MLTF 1u/20u: 40 nA into GN, a 1:25 copy of MB0's 1 uA} 2440 400 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2420 420 0 1 {name=l245 lab=VDD}
+C {devices/lab_pin.sym} 2380 450 0 0 {name=l246 lab=IB}
+C {devices/lab_pin.sym} 2420 480 0 1 {name=l247 lab=GN}
+C {devices/lab_pin.sym} 2420 450 0 1 {name=l248 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 450 0 0 {name=MLTS l=20u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MLTS 2u/20u: 80 nA sink of TA (1:12.5 of MB2), so MLTA carries 40 nA like MLTB} 2740 400 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2720 420 0 1 {name=l249 lab=TA}
+C {devices/lab_pin.sym} 2680 450 0 0 {name=l250 lab=NB}
+C {devices/lab_pin.sym} 2720 480 0 1 {name=l251 lab=VSS}
+C {devices/lab_pin.sym} 2720 450 0 1 {name=l252 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 650 0 0 {name=MLUA l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MLUA 1u/4u: PMOS follower from REF, the mirror image of MLTA: UB = REF + nUt ln(100)} 1540 600 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1520 620 0 1 {name=l253 lab=UA}
+C {devices/lab_pin.sym} 1480 650 0 0 {name=l254 lab=REF}
+C {devices/lab_pin.sym} 1520 680 0 1 {name=l255 lab=VSS}
+C {devices/lab_pin.sym} 1520 650 0 1 {name=l256 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 650 0 0 {name=MLUB l=4u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MLUB 100u/4u, 10 fingers: diode at 40 nA, as MLTB} 1840 600 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1820 620 0 1 {name=l257 lab=UA}
+C {devices/lab_pin.sym} 1780 650 0 0 {name=l258 lab=UB}
+C {devices/lab_pin.sym} 1820 680 0 1 {name=l259 lab=UB}
+C {devices/lab_pin.sym} 1820 650 0 1 {name=l260 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 650 0 0 {name=MLUC l=4u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MLUC 100u/4u, 10 fingers: replica diode of MQPP/MQPN at 40 nA, source at UB} 2140 600 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2120 620 0 1 {name=l261 lab=UB}
+C {devices/lab_pin.sym} 2080 650 0 0 {name=l262 lab=GP}
+C {devices/lab_pin.sym} 2120 680 0 1 {name=l263 lab=GP}
+C {devices/lab_pin.sym} 2120 650 0 1 {name=l264 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 650 0 0 {name=MLUS l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MLUS 2u/20u: 80 nA into UA (1:12.5 of MB0)} 2440 600 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2420 620 0 1 {name=l265 lab=VDD}
+C {devices/lab_pin.sym} 2380 650 0 0 {name=l266 lab=IB}
+C {devices/lab_pin.sym} 2420 680 0 1 {name=l267 lab=UA}
+C {devices/lab_pin.sym} 2420 650 0 1 {name=l268 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 650 0 0 {name=MLUF l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MLUF 1u/20u: 40 nA out of GP (1:25 of MB2)} 2740 600 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2720 620 0 1 {name=l269 lab=GP}
+C {devices/lab_pin.sym} 2680 650 0 0 {name=l270 lab=NB}
+C {devices/lab_pin.sym} 2720 680 0 1 {name=l271 lab=VSS}
+C {devices/lab_pin.sym} 2720 650 0 1 {name=l272 lab=VSS}

@@ -26,9 +26,9 @@ set dev_gap 3.0          ;# between device footprints (n-wells of different nets
 set trk_p 0.8            ;# Metal3 track pitch
 set trunk_p 1.2          ;# Metal2 trunk pitch in the channel
 set otra_xc 440.0
-set otra_top 321.0
+set otra_top 377.0
 # channel order: P side's nets, shared ones, N side's mirrored
-set trunk_nets {D1P CSP VPO VP P PM D5 VDD IB_OTRA NB REF CSG VSS OD X1 N VN VNO CSN D1N}
+set trunk_nets {D1P CSP VPO VP MXP P TA TB GN D5 VDD IB_OTRA NB REF CSG VSS OD X1 GP UB UA N MXN VN VNO CSN D1N}
 set k 0
 set nt [llength $trunk_nets]
 foreach net $trunk_nets {
@@ -63,14 +63,28 @@ foreach s {P N} {
     set mira($s) [mosdev M3${s}_M4${s}a n 8 40 VSS [list D1$s VSS V${s}O] [list D1$s D1$s]]
     set mirb($s) [mosdev M3${s}_M4${s}b n 8 40 VSS [list V${s}O VSS D1$s] [list D1$s D1$s]]
 }
+# Ten-finger diodes of the DC path's generator: columns alternate source and drain
+proc fing10 {s d} { set c {}; for {set k 0} {$k < 5} {incr k} { lappend c $s $d }; lappend c $s }
 set rows [list \
+  [list \
+    [list [mosdev MQNP n 1 4 VSS {P MXP} GN] [mosdev MQPP p 1 4 VDD {VP MXP} GP] \
+          [mosdev MLTA n 1 4 VSS {VDD TA} REF] [mosdev MLTB n 10 4 VSS [fing10 TA TB] [lrepeat 10 TB]]] \
+    [list [mosdev MQNN n 1 4 VSS {N MXN} GN] [mosdev MQPN p 1 4 VDD {VN MXN} GP] \
+          [mosdev MLUA p 1 4 VDD {VSS UA} REF] [mosdev MLUB p 10 4 VDD [fing10 UA UB] [lrepeat 10 UB]]]] \
+  [list \
+    [list [mosdev MLTC n 10 4 VSS [fing10 TB GN] [lrepeat 10 GN]] [mosdev MLTF p 1 20 VDD {VDD GN} IB_OTRA] \
+          [mosdev MLTS n 2 20 VSS {VSS TA} NB]] \
+    [list [mosdev MLUC p 10 4 VDD [fing10 UB GP] [lrepeat 10 GP]] [mosdev MLUS p 2 20 VDD {VDD UA} IB_OTRA] \
+          [mosdev MLUF n 1 20 VSS {VSS GP} NB]]] \
   [list \
     [list [mosdev M7 p 2 8 VDD {VDD D5} D5] [mosdev MTP p 5 4 VDD {VDD CSP VDD CSP VDD} {IB_OTRA IB_OTRA IB_OTRA IB_OTRA}] \
           [mosdev MB0 p 5 4 VDD {VDD IB_OTRA} IB_OTRA] \
-          [mosdev MRAP p 2 1 PM {PM VP} VP] [mosdev MRBP p 2 1 VP {VP PM} PM] \
-          [mosdev MRCP p 2 1 P {P PM} PM] [mosdev MRDP p 2 1 PM {PM P} P]] \
+          [mosdev MRAP p 4 1 VP {MXP VP} VP] [mosdev MRBP p 4 1 VP {VP MXP} MXP] \
+          [mosdev MRCP p 4 1 VP {P MXP} MXP] [mosdev MRDP p 4 1 VP {MXP P} P]] \
     [list [mosdev M8 p 2 8 VDD {VDD X1} D5] [mosdev MTN p 5 4 VDD {VDD CSN VDD CSN VDD} {IB_OTRA IB_OTRA IB_OTRA IB_OTRA}] \
-          [mosdev MB1 p 5 4 VDD {VDD NB} IB_OTRA] [mosdev M9 p 8 4 VDD {VDD OD VDD} {X1 X1}]]] \
+          [mosdev MB1 p 5 4 VDD {VDD NB} IB_OTRA] [mosdev M9 p 8 4 VDD {VDD OD VDD} {X1 X1}] \
+          [mosdev MRAN p 4 1 VN {MXN VN} VN] [mosdev MRBN p 4 1 VN {VN MXN} MXN] \
+          [mosdev MRCN p 4 1 VN {N MXN} MXN] [mosdev MRDN p 4 1 VN {MXN N} N]]] \
   [list [list $paira(P)] [list $paira(N)]] \
   [list [list $pairb(P)] [list $pairb(N)]] \
   [list [list $mira(P)] [list $mira(N)]] \
