@@ -665,3 +665,74 @@ port_err_mv 90.5 from the late ramp) and op_default reads 91.0 mV: gmin stepping
 solved it, and the late ramp leaves VP and VN 91.0 mV above the operating point's.
 The circuit's fix is R7's DC path for the ports;
 these rows miss until it is in.
+
+## 34. The ports' DC path: a bias-set pseudo-resistor on both ports
+
+What failed (review R7, R12, R13): P's only DC path was a diode-connected
+pseudo-resistor (2u/1u, two anti-parallel pairs, wells on P and its inner node PM);
+N had none. Near 0 V it conducts fA, TOhm at tt and far less at ss, 0 C, so fA set
+VP's DC: VP - P -236 mV at slow_cold, the gain stage's tail at 8.9 mV in a 0.5 V
+step (step_tail), startup_ports 206 mV, the chain's operating point unsolved with
+ngspice's defaults at slow_cold, the start-up with a following bias unsettled at
+slow_cold (note 33), and THD -60.6 dB at fast_hot from the one-sided nonlinear
+current.
+Why: a DC path that is a leakage balance is not designed: its conductance moves by
+orders of magnitude with process and temperature, and only P had one.
+Fix (cells/kuscap_otra.sch, layout/otra.tcl):
+- Each port gets the same bias-set element: an NMOS on the port (MQNP, MQNN, 1u/4u)
+  in series, through a middle node MXP/MXN, with a PMOS on the port amplifier's
+  output (MQPP, MQPN, 1u/4u). Their gates GN and GP sit a replica's Vgs above and
+  below REF (the ports sit at REF), so each device conducts at most a designed
+  current and the pair is a resistor near 0 V that saturates beyond a few Ut.
+- The generator draws no current from REF: a follower from REF (MLTA, 1u) and a
+  diode 100 times wider at the same 40 nA (MLTB) put TB at REF - nUt ln(100), and
+  the replica diode MLTC (100u/4u at 40 nA) above TB gives GN; MLUA..MLUC mirror it
+  for GP. 0.24 uA in all.
+- The old diode pairs stay as a guide, now on both ports (MRAP..MRDP, MRAN..MRDN,
+  4u/1u), with the element's middle node as their inner node (a ramp left a fA-held
+  inner node of their own 20 mV off) and their wells on VP and VN, the port
+  amplifiers' driven outputs: no well on P, N or the middle nodes. Near 0 V they
+  carry fA; beyond the signal swing they carry nA and keep the operating point (and
+  any start-up) from resting where the bias-set element is saturated.
+Figures:
+- One port's path alone, DC sweeps of VP - P from -0.3 to +0.3 V with P at REF
+  (plain ngspice; build/scratch): the bias-set element alone 3.6, 2.8 and 4.4 pS
+  near 0 V at tt, ss 0 C and ff 70 C, saturating at +0.64 pA and -0.09 to -0.19 pA
+  (a corner near 0.03 Hz with CFP; 4kT G = 0.25 fA/rtHz, against R2's 10 fA/rtHz).
+  With the guide: 6.1, 2.9 and 120 pS near 0 V, and at -0.275 / +0.275 V -53 /
+  +32 pA (tt), -8.3 / +1.9 pA (ss 0 C), -1.23 nA / +0.64 nA (ff 70 C): at ff the
+  P-side guide devices' p+ on P forward-biases into their well on VP when VP falls
+  below P. The N port carries the same current, so it cancels in I(P) - I(N).
+- Extracted core, signoff sim: the operating point solves with ngspice's defaults
+  and no guesses at tt, slow_cold and fast_hot; step_tail 200.7 mV at slow_cold
+  (was 8.9); startup at slow_cold met with both ramps (settle 0.74 ms following, 11.1
+  ms late; ports 41.8 mV); THD -74.1 dB at fast_hot (was -60.6); otra_pm 80.0,
+  port_p_pm 64.1, port_n_pm 54.3, buffer_pm 72.3 deg and ripple 42.7 dB at
+  slow_cold, all with no guesses.
+- The guesses and `.options itl1 gminfactor noopiter` left every fixture
+  (benches/chain.spice and benches/guesses.spice are gone: every deck includes
+  benches/fixture.spice, on the schematic and the extracted core alike); the
+  transient benches solve the operating point with the defaults and set their
+  transient options (reltol, abstol, gear) after it.
+Tried on the way (plain ngspice on the schematic chain, build/scratch):
+- The bias-set element with the old guide (2u/1u, wells on their own nodes): solved
+  at every corner, but the guide's own inner node held a ramp's offset. With no
+  guide at all the operating point failed at ss 0 C and ff 70 C, and with the
+  generator's diodes referenced to REF directly (loading REF) Newton landed on false
+  states at every corner.
+- Guide wells on VDD: reverse-biased, the guide no longer guides, and its junctions'
+  leakage at ff 70 C (0.7 to 1.7 pA) exceeded what the element carries.
+- Guide 2u/1u with wells on VP: solved on the schematic at every corner, but on the
+  extracted core at slow_cold Newton and both steppings failed; 4u/1u solves there.
+- A test-deck slip that cost several runs: in ngspice `w={x}u` is not x microns (the
+  unit after a brace expression is not applied), so those devices were metres long or
+  wide and their currents meaningless; sizes in decks are written out.
+Cost: 18 devices, the core 53 um taller (595 x 395 um, 235,800 um2 from signoff's
+figure), 0.24 uA.
+Still open: op_default. The element's corner (0.03 Hz) is what keeps the port quiet,
+and it also leaves whatever offset a supply ramp puts between VP and P for seconds:
+after 100 ms the ramps end 4 to 97 mV from the operating point (signoff sim
+op_default, extracted core; the late bias worst). Three attempts at a faster settling
+(doc/attempts/opdefault_*.md: a start-up boost, a softer boost, a stronger element)
+lost the operating point at ss 0 C or moved the OTRA's balance; the row stays in
+signoff/pending with its figures.
