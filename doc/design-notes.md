@@ -689,8 +689,8 @@ Fix (cells/kuscap_otra.sch, layout/otra.tcl):
   the replica diode MLTC (100u/4u at 40 nA) above TB gives GN; MLUA..MLUC mirror it
   for GP. 0.24 uA in all.
 - The old diode pairs stay as a guide, now on both ports (MRAP..MRDP, MRAN..MRDN,
-  4u/1u), with the element's middle node as their inner node (a ramp left a fA-held
-  inner node of their own 20 mV off) and their wells on VP and VN, the port
+  4u/1u), with the element's middle node as their inner node (so the path has no
+  node held by fA alone) and their wells on VP and VN, the port
   amplifiers' driven outputs: no well on P, N or the middle nodes. Near 0 V they
   carry fA; beyond the signal swing they carry nA and keep the operating point (and
   any start-up) from resting where the bias-set element is saturated.
@@ -715,11 +715,10 @@ Figures:
   transient benches solve the operating point with the defaults and set their
   transient options (reltol, abstol, gear) after it.
 Tried on the way (plain ngspice on the schematic chain, build/scratch):
-- The bias-set element with the old guide (2u/1u, wells on their own nodes): solved
-  at every corner, but the guide's own inner node held a ramp's offset. With no
-  guide at all the operating point failed at ss 0 C and ff 70 C, and with the
-  generator's diodes referenced to REF directly (loading REF) Newton landed on false
-  states at every corner.
+- The bias-set element with the old guide (2u/1u, wells on their own nodes, inner
+  node PM of its own): solved at every corner; after a 100 ms ramp VP - P sat -21 mV
+  at tt, as it does with the kept guide. With no guide at all the operating point
+  failed at ss 0 C and ff 70 C.
 - Guide wells on VDD: reverse-biased, the guide no longer guides, and its junctions'
   leakage at ff 70 C (0.7 to 1.7 pA) exceeded what the element carries.
 - Guide 2u/1u with wells on VP: solved on the schematic at every corner, but on the
