@@ -320,8 +320,8 @@ Kuscap is a grounded capacitance multiplier in IHP SG13G2 (sg13_hv MOS) that emu
 Amplifier (OTRA) and the resistor ratio Km = R2/R1 = 100; with its series resistor Rs
 and a buffer it is a first-order low-pass filter of about 155 Hz for an ECG channel.
 Every figure below names its source: the extracted core (kuscap_core extracted from
-its Magic layout, the blocks outside it as schematics: buffer, bias, Rs and the output
-pole), or the Verilog-A model (model/kuscap.va), and the run that made it.
+its Magic layout, the blocks outside it as schematics: buffer, bias, Rs, the output
+pole and the output driver), or the Verilog-A model (model/kuscap.va), and the run that made it.
 Last verdict of `signoff run signoff/kuscap.toml`: SIGNOFF {verdict}.
 
 ## Pins
@@ -334,7 +334,7 @@ Last verdict of `signoff run signoff/kuscap.toml`: SIGNOFF {verdict}.
 | VREF | input | the filter's signal ground, mid-supply, from the system |
 | IN | input | filter input, from a source of about 10 kOhm; 0.5 Vpp range about VREF |
 | CX | analog | the emulated capacitor's node (2.0 nF to VREF), after Rs |
-| OUT | output | buffered output through a 1.5 MOhm, 50 pF output pole; for a 5 pF sampling load |
+| OUT | output | the output pole's node (1.5 MOhm into 50 pF) copied by a unity-gain driver; drives a 5 pF load and a switched 5 pF sampler (2 us track) |
 
 ## Operating conditions
 
@@ -345,10 +345,11 @@ fast_hot (ff, 3.6 V, 70 C, bcs passives).
 ## Block diagram
 
 ```
- src 10k      Rs 487k (kuscap_rs)   CX                  REF   RO 1.5M    OUT ── 5 pF
- ──/\\/\\/── IN ──/\\/\\/────────────────┬──────────[BUF +]──┬──/\\/\\/──┬──
-                                     │   R1      [BUF -]──┤          ── CO 50 pF
-                                     └─/\\/\\/── O         │          │  to VREF
+ src 10k      Rs 487k (kuscap_rs)   CX                  REF   RO 1.5M  PO          OUT ── 5 pF
+ ──/\\/\\/── IN ──/\\/\\/────────────────┬──────────[BUF +]──┬──/\\/\\/──┬──[DRV +]──┬──
+                                     │   R1      [BUF -]──┤          ── [DRV -]──┘
+                                     └─/\\/\\/── O         │  CO 50 pF │  (kuscap_drv:
+                                               │         │  to VREF  │   unity gain)
                                                │         │  (kuscap_out)
           VREF ──||── PCS ─/\\/\\/─ P ┌────────┐ │         │ REF: the OTRA's
           Cs 20 pF       RC 2M      │  OTRA  ├─┘         │ inner ground

@@ -286,6 +286,27 @@ def _noise_density(path):
     return f, s
 
 
+def fit_two(rows, what):
+    """Least squares of y = a x1 + b x2 over rows (x1, x2, y), with a and b at least 0:
+    a negative part is floored at 0 and the other refitted alone (a white and a flicker
+    part of a noise density)."""
+    s11 = sum(r[0] * r[0] for r in rows)
+    s22 = sum(r[1] * r[1] for r in rows)
+    s12 = sum(r[0] * r[1] for r in rows)
+    s1y = sum(r[0] * r[2] for r in rows)
+    s2y = sum(r[1] * r[2] for r in rows)
+    det = s11 * s22 - s12 * s12
+    if not det > 0:
+        raise RunError("%s: the white and flicker parts can't be told apart" % what)
+    a = (s1y * s22 - s2y * s12) / det
+    b = (s2y * s11 - s1y * s12) / det
+    if a < 0:
+        return 0.0, max(s2y / s22, 0.0)
+    if b < 0:
+        return max(s1y / s11, 0.0), 0.0
+    return a, b
+
+
 def fit_drv_noise(run):
     """vnw, vnfl and the driver's integrated share (uV) from the chain's per-device noise."""
     path = os.path.join(run, "t_noise.raw")
@@ -305,20 +326,7 @@ def fit_drv_noise(run):
             raise RunError("%s: the driver's noise density is not positive at %g Hz" % (path, fr))
         wgt = math.sqrt(fr) / t
         rows.append((wgt, wgt / fr, t * wgt))
-    saa = sum(r[0] * r[0] for r in rows)
-    sbb = sum(r[1] * r[1] for r in rows)
-    sab = sum(r[0] * r[1] for r in rows)
-    say = sum(r[0] * r[2] for r in rows)
-    sby = sum(r[1] * r[2] for r in rows)
-    det = saa * sbb - sab * sab
-    if not det > 0:
-        raise RunError("driver noise fit: the white and flicker parts can't be told apart")
-    vw = (say * sbb - sby * sab) / det
-    vf = (sby * saa - say * sab) / det
-    if vw < 0:
-        vw, vf = 0.0, max(sby / sbb, 0.0)
-    elif vf < 0:
-        vw, vf = max(say / saa, 0.0), 0.0
+    vw, vf = fit_two(rows, "driver noise fit")
     share = noise_top.integrate(freq, [math.sqrt(t) for t in sd]) * 1e6
     return vw, vf, share
 
@@ -369,21 +377,7 @@ def fit_noise(run, header, params, osdi):
         wgt = math.sqrt(fr) / (t * t)
         rows.append(((a1 * a1 - a0 * a0) * wgt, (a2 * a2 - a0 * a0) * wgt,
                      (t * t - a0 * a0) * wgt))
-    sbb = sum(r[0] * r[0] for r in rows)
-    scc = sum(r[1] * r[1] for r in rows)
-    sbc = sum(r[0] * r[1] for r in rows)
-    sby = sum(r[0] * r[2] for r in rows)
-    scy = sum(r[1] * r[2] for r in rows)
-    det = sbb * scc - sbc * sbc
-    if not det > 0:
-        raise RunError("noise fit: the white and flicker parts can't be told apart")
-    kw = (sby * scc - scy * sbc) / det
-    kf = (scy * sbb - sby * sbc) / det
-    # a negative part is floored at 0 and the other refitted alone
-    if kw < 0:
-        kw, kf = 0.0, max(scy / scc, 0.0)
-    elif kf < 0:
-        kw, kf = max(sby / sbb, 0.0), 0.0
+    kw, kf = fit_two(rows, "noise fit")
     return kw * 1e-24, kf * 1e-24
 
 

@@ -5,7 +5,9 @@ Kuscap is a grounded capacitance multiplier in IHP SG13G2 (sg13_hv MOS, 3.0 to
 Operational Trans-resistance Amplifier (OTRA), Km = R2/R1 = 100, and the 160 Hz
 low-pass ECG channel filter that it completes: a series resistor Rs into the
 emulated capacitor, buffered to OUT. Zin = Z1·Z3/Z2 with Z1 = R1, Z2 = R2,
-Z3 = Cs, so Ceq = Cs·R2/R1, and only the resistor ratio has to match.
+Z3 = Cs, so Ceq = Cs·R2/R1; with charge-amplifier ports the feedback capacitors'
+ratio enters too, Ceq = Cs·(R2/R1)·(CFN/CFP), so the R1/R2 array and the CFP/CFN
+pair are the two matched sets (review R15).
 
 The whole chain runs on transistors at every corner with its core (the OTRA,
 the R1/R2 array, Cs and their companions) extracted from its Magic layout
@@ -15,10 +17,11 @@ runs, carries the chip-level records. The datasheet is doc/datasheet.md.
 ## Block diagram
 
 ```
- src 10k      Rs 487k (kuscap_rs)   CX                  REF   RO 1.5M    OUT ── 5 pF
- ──/\/\/── IN ──/\/\/────────────────┬──────────[BUF +]──┬──/\/\/──┬──
-                                     │   R1      [BUF -]──┤          ── CO 50 pF
-                                     └─/\/\/── O         │          │  to VREF
+ src 10k      Rs 487k (kuscap_rs)   CX                  REF   RO 1.5M  PO          OUT ── 5 pF
+ ──/\/\/── IN ──/\/\/────────────────┬──────────[BUF +]──┬──/\/\/──┬──[DRV +]──┬──
+                                     │   R1      [BUF -]──┤          ── [DRV -]──┘
+                                     └─/\/\/── O         │  CO 50 pF │  (kuscap_drv:
+                                               │         │  to VREF  │   unity gain)
                                                │         │  (kuscap_out)
           VREF ──||── PCS ─/\/\/─ P ┌────────┐ │         │ REF: the OTRA's
           Cs 20 pF       RC 2M      │  OTRA  ├─┘         │ inner ground
@@ -33,10 +36,12 @@ runs, carries the chip-level records. The datasheet is doc/datasheet.md.
 
 kuscap_core (spice/kuscap.spice) joins the OTRA with its network; kuscap is the
 top level with ports VDD VSS IBIAS VREF IN CX OUT. The buffer's output REF is the
-OTRA's ground and drives OUT through the output pole kuscap_out (RO into CO,
-2.1 kHz): where the emulated capacitor fades, above a few kHz, that real pole
-holds the stop band (doc/design-notes.md note 13). OUT's source impedance is
-therefore RO, 1.5 MOhm, with 50 pF on chip. The leaves are xschem
+OTRA's ground and drives the output pole kuscap_out (RO into CO, 2.1 kHz, node PO):
+where the emulated capacitor fades, above a few kHz, that real pole holds the stop
+band (doc/design-notes.md note 13). The output driver kuscap_drv, a unity-gain
+two-stage amplifier, copies PO to OUT, so that OUT charges the next stage's
+switched 5 pF sampler (row sampler; note 32): OUT's source impedance is the
+driver's closed-loop output impedance, not RO. The leaves are xschem
 schematics in cells/, each device's size with its reason beside it. All MOS
 are sg13_hv; their junction areas and perimeters are left at 0, which the kit's
 models take as "compute them from w and ng" (a kit fact from the project's
@@ -46,10 +51,15 @@ buffer's schematic keeps its estimated wire loads (the kit's cparasitic).
 The four techniques of the plan are in this cut: the OTRA's ground is the
 buffer's output (REF = OUT), so R1 carries no signal at DC; Rs is rppd while R1
 and R2 are rhigh; R2 is netlisted as its 25 units, a line, with CL sized on it;
-and the ports carry no quiescent current (charge amplifiers: Cf = 20 pF, P's DC
-path a pseudo-resistor, N's through R2). doc/design-notes.md says where the
-cut departs from the plan and why (no guard well, RC in series with Cs, the
-body dummy CD, no pseudo-resistor on N).
+and the ports carry no quiescent current (charge amplifiers: Cf = 20 pF). Each
+port's DC is set by the same designed element (note 34): a bias-set
+pseudo-resistor, an NMOS on the port in series with a PMOS on its amplifier's
+output, whose gates a generator referenced to REF holds a replica's Vgs above and
+below the port, about 4 pS near 0 V at every corner (a 0.03 Hz corner with CF),
+with the old diode pairs beside it as a guide beyond the signal swing.
+doc/design-notes.md says where the cut departs from the plan and why (no guard
+well, RC in series with Cs, the body dummy CD, the ports' DC path, the output
+driver).
 
 ## Results
 
