@@ -1,10 +1,13 @@
 * Kuscap design run DR1: the OTRA alone, input-referred port current noise at
-* 1, 10 and 100 Hz, tt. P sits on Cs (20 pF of kit cap_cmim to the reference),
-* N on R2 from O, as in the chain. R2 here is a noiseless 150 MOhm resistor, so
+* 1, 10 and 100 Hz, at tt (make dr1 also runs a copy under the slow_cold header).
+* P sits on Cs (20 pF of kit cap_cmim to the reference), N on R2 from O, as in the chain. R2 here is a noiseless 150 MOhm resistor, so
 * that the figure is the OTRA's own noise (R2's 4kT/R2 = 10 fA/rtHz is counted in
 * the chain's noise bench, not here). The input is a current into N; the
 * OTRA makes V(O) = -R2 * I, so inoise is the current noise every OTRA device
 * puts into the ports, referred to one port. Goal (DR1): 4.5 fA/rtHz or less.
+* No operating-point guesses and no solver options: the ports' bias-set DC path (the
+* pseudo-resistors MQN, MQP with their REF-referenced gate generator) holds P and N, and
+* ngspice's defaults find the operating point at tt and slow_cold.
 * Run from the project root: make dr1
 .include benches/design/tt.spice
 vdd vdd 0 {vdd}
@@ -19,9 +22,6 @@ xcs3 p ref cap_cmim w=57.7e-6 l=57.7e-6 m=1
 xcs4 p ref cap_cmim w=57.7e-6 l=57.7e-6 m=1
 rr2 o n 150e6 noisy=0
 iin 0 n dc 0 ac 1
-.nodeset v(p)={vdd/2} v(n)={vdd/2} v(o)={vdd/2} v(vp)={vdd/2} v(vn)={vdd/2}
-+ v(xotra.x1)={vdd-0.8} v(xotra.d5)={vdd-0.94}
-.options itl1=1000 gminfactor=2
 .control
 set num_threads=1
 op

@@ -4,14 +4,22 @@
 * Y = (1 - I(Rs path)) / V(CX) is the admittance of everything else on CX: the
 * multiplier (R1, O, the OTRA, the network) and the buffer's input.
 * A negative Re Y is a negative resistance, the loop's warning (DR3 goal: >= 0).
+* The chain is benches/fixture.spice's (schematic core under the design header): no
+* operating-point guesses and no solver options.
 * Run from the project root: make dr3
 .include benches/design/tt.spice
-.include benches/design/chain_schematic.spice
+.include benches/fixture.spice
 vdd vdd 0 {vdd}
 vsrc src 0 dc {vdd/2} ac 0
 iy 0 cx dc 0 ac 1
 .control
 set num_threads=1
+op
+let m_out = v(out) - v(vref)
+if abs(m_out) > 0.1
+  echo "ERROR: dr3: OUT is not at mid-supply in the operating point"
+  quit 1
+end
 ac dec 20 1 1e7
 let y = (1 - i(vsrc)) / v(cx)
 let rey = real(y)

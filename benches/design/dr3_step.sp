@@ -3,14 +3,22 @@
 * no overshoot at OUT; O dips by Cs*R2*dV/dt and recovers without ringing.
 * Prints the overshoot of OUT and of O beyond their final values, in % of the
 * 10 mV step, and how often O crosses its final value +-0.1 mV after the step
-* (a ringing O crosses it again and again). Run from the project root: make dr3
+* (a ringing O crosses it again and again). The chain is benches/fixture.spice's
+* (schematic core under the design header): no operating-point guesses.
+* Run from the project root: make dr3
 .include benches/design/tt.spice
-.include benches/design/chain_schematic.spice
+.include benches/fixture.spice
 vdd vdd 0 {vdd}
 vsrc src 0 dc {vdd/2} pwl(0 {vdd/2} 1m {vdd/2} 1.001m {vdd/2+0.01})
-.options reltol=1e-4 method=gear
 .control
 set num_threads=1
+* the operating point with ngspice's defaults, as in the sign-off benches; then the
+* transient's options of benches/step.sp (abstol 1e-15 for the nA port currents, gear).
+* The transient solves its own operating point again with them: with reltol=1e-4 there
+* (this deck's option before the fixture lost its guesses) that solve fails and ngspice
+* falls back to a transient operating point
+op
+option abstol=1e-15 method=gear
 tran 2u 12m 0 2u
 let m_out0 = 0
 let m_outf = 0
