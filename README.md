@@ -231,15 +231,15 @@ schematic's network and the extracted core, DR6 and DR7 the extracted core.
 
 | ID | finding | bench, test or run | status |
 |---|---|---|---|
-| DR1 | class-A ports too noisy | `make dr1`: the OTRA's port current noise at 1, 10, 100 Hz: 4.02, 1.61, 3.35 fA/√Hz alone at tt; in the chain 4.02, 1.62, 3.41 at tt and 2.95, 1.45, 3.53 at slow_cold (the OTRA alone finds no operating point at slow_cold, note 28) | closed (goal 4.5 fA/√Hz): charge-amplifier ports with no quiescent current, pairs 480u/8u and mirrors 16u/40u (note 28; 11.5 fA/√Hz at 1 Hz before) |
-| DR2 | port voltage noise missing from the budget | `make dr2` (schematic core, plain ngspice): port amplifiers' share of the output noise 1.09 uV (P), 0.74 uV (N) at slow_cold; 1.08 and 0.79 uV at tt | closed (goal 2 uV at slow_cold; 2.54 uV from P before note 28) |
-| DR3 | the loop flat at high frequency | otra_loop, buffer_loop and the port loop benches (whole chain); `make dr3`: 10 mV step, no overshoot at OUT or O, no ringing; Re Y(CX) | open after three recorded attempts (note 29): Re Y(CX) reaches −8.5 uS near 560 kHz (goal ≥ 0 from 1 Hz to 10 MHz); it does not reach OUT (stopband row met); margins met at every corner |
-| DR4 | one lumped R2 hides the line | `make dr4`: I(N)/V(O)·R2 up to 200 Hz within −0.22 % and −0.01 deg on the schematic's kuscap_net, within −0.31 % and −0.20 deg on the extracted core (every other port held) | closed at tt (goal ±1 %, ±1 deg), schematic and extracted |
+| DR1 | class-A ports too noisy | `make dr1` (schematic core, plain ngspice, no operating-point guesses or solver options): the OTRA's port current noise at 1, 10, 100 Hz: 4.05, 1.67, 3.39 fA/√Hz alone at tt and 3.91, 1.63, 3.50 alone at slow_cold (benches/design/dr1_otra_noise.sp; the OTRA alone now solves at slow_cold, with the ports' bias-set DC path); in the chain of benches/fixture.spice 4.05, 1.68, 3.45 at tt and 2.97, 1.48, 3.56 at slow_cold (benches/design/dr1_chain.sp) | closed (goal 4.5 fA/√Hz): charge-amplifier ports with no quiescent current, pairs 480u/8u and mirrors 16u/40u (note 28; 11.5 fA/√Hz at 1 Hz before) |
+| DR2 | port voltage noise missing from the budget | `make dr2` (benches/noise.sp on the schematic core, plain ngspice, no guesses or solver options): each port's share of the output noise, its amplifier (MT, M1 to M4) with its DC path (MRA to MRD, MQN, MQP): 1.11 uV (P), 0.76 uV (N) at slow_cold, 1.10 and 0.83 uV at tt; the shared gate generator ML* 34 pV (slow_cold) and 32 pV (tt); all three together 1.35 uV at slow_cold, 1.38 uV at tt (in-band output noise 7.13 and 7.78 uV) | closed (goal 2 uV at slow_cold; 2.54 uV from P before note 28) |
+| DR3 | the loop flat at high frequency | otra_loop, buffer_loop and the port loop benches (whole chain); `make dr3` (schematic core at tt, the chain of benches/fixture.spice, no guesses): 10 mV step, overshoot 0 % at OUT and 0.01 % at O, no crossing of O's ±0.1 mV band (no ringing); Re Y(CX) | open after three recorded attempts (note 29): Re Y(CX) reaches −8.49 uS near 562 kHz (goal ≥ 0 from 1 Hz to 10 MHz; Ceq 2.01 nF at 1 Hz); it does not reach OUT (stopband row met); margins met at every corner |
+| DR4 | one lumped R2 hides the line | `make dr4`: I(N)/V(O)·R2 up to 200 Hz within −0.22 % and −0.01 deg on the schematic's kuscap_net (at 2 kHz +1.12 %, +7.29 deg); on the extracted core (every other port held) ngspice's defaults find no operating point since the ports' bias-set DC path (dynamic gmin, true gmin and source stepping fail, then the transient operating point), so the run fails and gives no figure | closed at tt on the schematic (goal ±1 %, ±1 deg); open on the extracted core: its deck finds no operating point without solver options |
 | DR5 | the buffer's load is not 5 pF | buffer_loop with the whole network: 68.6 deg worst (fast_hot, extracted core) | closed: no guard well; the buffer drives REF and the output pole |
 | DR6 | 30 samples misread the offset | `make offset300`: 300 samples at tt, extracted core | every sample's operating point solves (gmin stepping first, note 30); mean −0.123 mV, σ 0.143 mV, mean ± 3σ −0.55 to +0.31 mV against ±20 mV. Open on the review's second test: the sign-off row's 30 samples give σ 0.121 mV, 15 % under the 300-sample σ (the review asks 10 %; a 30-sample σ has about 13 % standard error) |
 | DR7 | noise hot with bcs passives | project row noise_hot: 8.99 uV at fast_hot (extracted core) | closed (10 uV limit) |
 | DR8 | R1 = 2 MOhm not taken | noise and attenuation rows together: 7.64 uV, 27.5 dB at tt with R1 = 1.5 MOhm (extracted core) | closed |
-| DR9 | abstol too coarse for nA ports | thd and offset run at abstol 1e-15; `make dr9`: 1e-15 against 1e-16 | closed: thd differs 0.002 % (−91.866 against −91.865 dB), offset 0.002 % (schematic core) |
+| DR9 | abstol too coarse for nA ports | thd and offset run at abstol 1e-15 (set after op); `make dr9` (schematic core at tt, no guesses): 1e-15 against 1e-16 | closed: thd differs 0.079 % (−95.140 against −95.066 dB), offset 0.008 % (0.1847 mV both) |
 
 The review of the first landing (R1 to R6, issue 6):
 
