@@ -3,8 +3,9 @@
 #
 # Unit: cap_cmim 57.7u x 57.7u (5.0 pF). Metal5 is the bottom plate (0.6u beyond MIM),
 # TopMetal1 the top plate over TopVia1; the schematic names the top plate first.
-# Matching: CFP against CFN (the two OTRA feedback caps) and Cs against CFN (the ratio
-#   Cs/CFN enters Km). Units stand in 2-row columns, one group to a column, mirrored
+# Matching: Ceq = Cs (R2/R1) (CFN/CFP), so CFN against CFP is the core's second matched
+#   ratio (beside R2/R1); Cs's absolute value sets Ceq (it is not matched to anything, and
+#   shares the array so that its gradient is the same). Units stand in 2-row columns, one group to a column, mirrored
 #   about the centre: N.. S P.. | ..P S ..N. Every group is symmetric about the array's
 #   centre (common centroid in x; both rows in y), so a linear gradient cancels in any
 #   ratio. Each unit has neighbours left and right, one above or below and one free edge;
