@@ -6,5 +6,5 @@
 * Also prints, for no row, the emulated capacitance and its parallel loss from the
 * admittance at CX: ceq_0p5hz_nf and ceq_1hz_nf (Im Y / omega) and gp_1hz_ns (Re Y,
 * signed); see benches/ac_analysis.spice.
-.include benches/fixture.spice
+.include benches/chain.spice
 .include benches/ac_analysis.spice

@@ -3,7 +3,7 @@
 * (all of which flows through Rs into CX) and V1 that of V(CX) - V(VREF), both taken
 * over two whole periods after 20 ms (resampled every 20 us, 2000 points, each
 * 50 Hz component found by its own Fourier sum: exact for a periodic signal).
-.include benches/fixture.spice
+.include benches/chain.spice
 vdd vdd 0 {vdd}
 vsrc src 0 dc {vdd/2} sin({vdd/2} 0.25 50 0 0 0)
 .options method=gear

@@ -1,8 +1,7 @@
-* Kuscap bench fixture: the chain as the benches use it, included by every whole-chain
-* deck, on the extracted core (signoff) and on the schematic core (signoff sim
-* --schematic, the design runs) alike. No operating-point guesses and no solver options:
-* the ports' bias-set DC path gives the chain an operating point that ngspice finds with
-* its defaults (design note 34; row op_default).
+* Kuscap bench fixture: the chain as the benches use it. Included by benches/chain.spice
+* (which adds the operating-point guesses and options of benches/guesses.spice), by
+* benches/op_default.sp (the operating point with ngspice's defaults, no guesses: design
+* note 34) and by the design runs of benches/design/ (schematic core, no guesses).
 * What the chain sees in use: the bench supplies VDD (set by each deck, at {vdd}),
 * VREF at mid-supply and the 1 uA bias; the ECG source drives IN through a real
 * 10 kOhm source impedance (kit rppd), and OUT is loaded by the 5 pF sampling

@@ -1,4 +1,4 @@
-* Kuscap loop-bench fixture: the chain of benches/fixture.spice, built from its blocks so
+* Kuscap loop-bench fixture: the chain of benches/chain.spice, built from its blocks so
 * that one net can be cut by a probe (the core's split ports, spice/kuscap.spice). The including deck places the probe (vi, ii) and
 * names the two sides of its cut with these nodes:
 *   O_DRV, O_LD      the OTRA's output and the net O that R1, R2 and CL see
@@ -21,3 +21,14 @@ xout out_ld po vref 0 kuscap_out
 xdrv vdd 0 ib_drv po out dout_drv kuscap_drv
 xrs in cx 0 kuscap_rs
 xcload out 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
+* starting guess for the operating point, as in benches/chain.spice: one guess a net,
+* on the load side of each cut only (guesses on both sides of the 0 V probes made the
+* operating point fall back to gmin stepping, design note 21)
+.nodeset v(cx)={vdd/2} v(out)={vdd/2} v(out_ld)={vdd/2} v(o_ld)={vdd/2}
++ v(vp_ld)={vdd/2} v(vn_ld)={vdd/2} v(xcore.p)={vdd/2} v(xcore.n)={vdd/2}
++ v(xbuf.n1)={vdd/2-0.76} v(xbuf.n2)={vdd/2-1.08} v(xbuf.tail)={vdd/2+0.88}
+* Newton needs more iterations and gentler gmin steps than the defaults for the
+* pseudo-resistors' exponential law near zero bias (design note 5)
+* noopiter: no plain Newton from the guesses; gmin stepping first, which finds the state
+* where plain Newton failed at slow_cold with the larger port pairs (design note 30)
+.options itl1=5000 gminfactor=2 noopiter

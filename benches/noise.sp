@@ -5,7 +5,7 @@
 * which tools/noise_top.py (the bench's post script) lists the five largest
 * device contributions in the log as 'contrib NAME : V rms' lines, not figures;
 * the raw file holds the 0.5 to 250 Hz run only (written before the wideband run).
-.include benches/fixture.spice
+.include benches/chain.spice
 vdd vdd 0 {vdd}
 vsrc src 0 dc {vdd/2} ac 1
 .control

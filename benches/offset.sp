@@ -1,6 +1,6 @@
 * Kuscap bench offset: output minus input at DC, from a settled transient.
 * Run once per mismatch sample; prints the signed out_mv.
-.include benches/fixture.spice
+.include benches/chain.spice
 vdd vdd 0 {vdd}
 vsrc src 0 dc {vdd/2}
 * the operating point with ngspice's defaults (as a user's deck finds it); the transient

@@ -1,7 +1,7 @@
 * Kuscap bench op_default: the whole chain's operating point found by ngspice's default
 * options with no guesses, against the state that a supply ramp reaches.
-* The deck, like every bench, includes benches/fixture.spice: no .nodeset and no solver
-* options. op solves the chain at the full supply
+* The deck includes benches/fixture.spice and not benches/chain.spice: no .nodeset and
+* none of the options of benches/guesses.spice. op solves the chain at the full supply
 * (the DC values of vdd and ibias). Then, as in benches/startup.sp, VDD is ramped from
 * 0 V to the full supply in 100 us, twice: with the 1 uA bias following the supply
 * (follow, 100 ms) and with the bias held at 0 until 5 ms and then stepped up in 10 us

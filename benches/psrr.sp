@@ -14,6 +14,7 @@ xdut vdd 0 ibias vref in cx out kuscap
 xcload out 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
 vdd vdd 0 dc {vdd} ac 1
 vsrc src 0 dc {vdd/2}
+.include benches/guesses.spice
 .control
 set num_threads=1
 ac dec 20 1 1e7

@@ -17,7 +17,7 @@ vvss vss 0 dc 0 ac 1
 * vdref set to that of vvss, the chip's ground (vdd rides)
 vdref vdref 0 dc 0 ac 0
 vdd vdd vdref {vdd}
-* the bench's mid-supply reference and 1 uA bias, as in benches/fixture.spice (VREF is
+* the bench's mid-supply reference and 1 uA bias, as in benches/chain.spice (VREF is
 * set from the DC supply and held to the bench ground)
 evref vref 0 vdd vdref 0.5
 ibias vdd ibias dc 1u
@@ -25,6 +25,16 @@ vsrc src 0 dc {vdd/2}
 xrsrc src in 0 rppd w=1e-6 l=38.4e-6 m=1 b=0
 xdut vdd vss ibias vref in cx out kuscap
 xcload out 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1
+* starting guess for the operating point, as in benches/chain.spice (VSS is at 0 V DC)
+.nodeset v(cx)={vdd/2} v(out)={vdd/2} v(xdut.o)={vdd/2} v(xdut.xcore.p)={vdd/2}
++ v(xdut.xcore.n)={vdd/2} v(xdut.vp)={vdd/2} v(xdut.vn)={vdd/2}
++ v(xdut.xcore.xotra_x1)={vdd-0.8} v(xdut.xcore.xotra_d5)={vdd-0.94} v(xdut.xcore.xotra_csp)={vdd/2+0.68}
++ v(xdut.xcore.xotra_csn)={vdd/2+0.68}
++ v(xdut.xcore.xotra_d1p)={vdd/2-0.64} v(xdut.xcore.xotra_d1n)={vdd/2-0.64} v(xdut.xcore.xotra_csg)={vdd/2-0.6}
++ v(xdut.xbuf.n1)={vdd/2-0.76} v(xdut.xbuf.n2)={vdd/2-1.08} v(xdut.xbuf.tail)={vdd/2+0.88}
+* noopiter: no plain Newton from the guesses; gmin stepping first, which finds the state
+* where plain Newton failed at slow_cold with the larger port pairs (design note 30)
+.options itl1=5000 gminfactor=2 noopiter
 .control
 set num_threads=1
 op

@@ -14,7 +14,7 @@
 * against OUT's settled value, the mean of V(OUT) over the 20 us before the window.
 * Prints err_top_mv and err_bot_mv, the largest |sampled - settled| of each run,
 * err_mv, the larger of the two, and out_top_v and out_bot_v (OUT settled, last sample).
-.include benches/fixture.spice
+.include benches/chain.spice
 vdd vdd 0 {vdd}
 * the source: mid-supply plus the level (alter'd between the runs)
 vsrc src srcm dc 0.25

@@ -18,7 +18,7 @@
 * input's swing then adds to or takes from the gain stage's headroom.
 * Each run's figures are printed with its name (settle_ms_follow, ..., port_err_mv_late);
 * settle_ms, state_err_mv, idd_err_pct and port_err_mv are the worse of the two runs.
-.include benches/fixture.spice
+.include benches/chain.spice
 * vdd starts flat at its full value, so that op solves the working state; the ramp
 * from 0 V in 100 us is put in its place (alter) before the transients.
 vdd vdd 0 dc {vdd} pwl(0 {vdd} 100u {vdd})

@@ -1,6 +1,6 @@
 * Kuscap bench supply: idle current from VDD at the end of a settled transient
 * (the bench's 1 uA bias is drawn from VDD too and is counted).
-.include benches/fixture.spice
+.include benches/chain.spice
 vdd vdd 0 {vdd}
 vsrc src 0 dc {vdd/2}
 * the operating point with ngspice's defaults (as a user's deck finds it); the transient

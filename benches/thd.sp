@@ -5,7 +5,7 @@
 * points, exactly 40 ms), and each harmonic of 50 Hz found by its own Fourier sum
 * over those points (exact for a periodic signal; no zero padding, no window).
 * Prints thd_db: harmonics 2 to 9 of v(out) against its fundamental.
-.include benches/fixture.spice
+.include benches/chain.spice
 vdd vdd 0 {vdd}
 vsrc src 0 dc {vdd/2} sin({vdd/2} 0.25 50 0 0 0)
 * the operating point with ngspice's defaults (as a user's deck finds it); then, for the

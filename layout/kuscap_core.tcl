@@ -99,7 +99,8 @@ source $here/cap_array.tcl
 
 # ---- OTRA, top channel, spines, ports ----
 source $here/otra.tcl
-set top_nets {VSS OD P N VP VN}               ;# nets of both the passives and the OTRA
+set top_nets {VSS OD VP P N VN}               ;# nets of both the passives and the OTRA; OD beside
+# VSS and VP (driven), not beside P: P and N see the same neighbours (review R14)
 set ytc0 [expr {max($ly - 12, $otra_top) + 2.0}]
 set k 0
 foreach net $top_nets {

@@ -11,9 +11,9 @@ leaves) set, and $SIGNOFF_DIR its run folder. By hand:
 1. Transistors (one ngspice deck, transistors.sp): the chain of benches/fixture.spice
    (10 kOhm rppd source, VREF at mid-supply, 1 uA into IBIAS, 5 pF cap_cmim on OUT), the
    top level kuscap of spice/kuscap.spice with one 0 V ammeter added (VAM, between Rs
-   and CX); no operating-point guesses and no solver options, as in every bench. (Two
-   more ammeters, at the output pole, made the operating point fail at slow_cold with
-   the earlier ports' DC path: the output pole is measured alone, in outpole.sp.)
+   and CX), and the operating-point guesses of benches/guesses.spice (as benches/chain.spice). (Two more ammeters,
+   at the output pole, made the operating point fail at slow_cold: the output pole is
+   measured alone, in outpole.sp.)
      op:     offset (OUT - IN), the buffer's (REF - IN) and the output driver's
              (OUT - PO), the supply current less the bench's 1 uA, V(IBIAS);
              a second op at 1.1 uA gives the bias input's slope;
@@ -70,6 +70,7 @@ import model_run  # noqa: E402
 import noise_top  # noqa: E402
 from model_run import RunError  # noqa: E402
 
+GUESSES = os.path.join(ROOT, "benches", "guesses.spice")
 FIXTURE = os.path.join(ROOT, "benches", "fixture.spice")
 TOP = os.path.join(ROOT, "spice", "kuscap.spice")
 BIAS_A = 1e-6      # the bench's bias current (benches/fixture.spice)
@@ -110,7 +111,7 @@ def top_with_ammeters():
 
 
 def transistor_fixture():
-    """benches/fixture.spice around kuscap_am."""
+    """benches/fixture.spice around kuscap_am, with benches/guesses.spice."""
     out, n_dut = [], 0
     for line in _read(FIXTURE).splitlines():
         s = line.split()
@@ -123,6 +124,11 @@ def transistor_fixture():
             out.append(line)
     if n_dut != 1:
         raise RunError("%s: expected one xdut ... kuscap line" % FIXTURE)
+    for line in _read(GUESSES).splitlines():
+        s = line.split()
+        if s and s[0].lower() == ".include":
+            continue
+        out.append(line)
     return out
 
 

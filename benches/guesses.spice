@@ -1,0 +1,20 @@
+* Kuscap bench guesses: the operating-point guesses and options for the whole chain
+* with the extracted core, included by benches/chain.spice and by decks that build their
+* own fixture around kuscap (benches/psrr.sp, tools/model_bench.py).
+* starting guess for the operating point (net names of the extracted core: Magic
+* flattens xotra/x1 into xotra_x1): the working state has every signal node
+* near mid-supply, and the OTRA gain stage's gates sit a PMOS VSG below VDD;
+* without these guesses Newton fails and ngspice's fallback leaves a wrong state (design
+* note 5); with the ports' bias-set DC path (note 34) the chain solves without them at the
+* three corners, but not in every mismatch sample nor in every bench at fast_hot
+.nodeset v(cx)={vdd/2} v(out)={vdd/2} v(xdut.o)={vdd/2} v(xdut.xcore.p)={vdd/2}
++ v(xdut.xcore.n)={vdd/2} v(xdut.vp)={vdd/2} v(xdut.vn)={vdd/2}
++ v(xdut.xcore.xotra_x1)={vdd-0.8} v(xdut.xcore.xotra_d5)={vdd-0.94} v(xdut.xcore.xotra_csp)={vdd/2+0.68}
++ v(xdut.xcore.xotra_csn)={vdd/2+0.68}
++ v(xdut.xcore.xotra_d1p)={vdd/2-0.64} v(xdut.xcore.xotra_d1n)={vdd/2-0.64} v(xdut.xcore.xotra_csg)={vdd/2-0.6}
++ v(xdut.xbuf.n1)={vdd/2-0.76} v(xdut.xbuf.n2)={vdd/2-1.08} v(xdut.xbuf.tail)={vdd/2+0.88}
+* Newton needs more iterations and gentler gmin steps than the defaults for the
+* pseudo-resistors' exponential law near zero bias (design note 5)
+* noopiter: no plain Newton from the guesses; gmin stepping first, which finds the state
+* where plain Newton failed at slow_cold with the larger port pairs (design note 30)
+.options itl1=5000 gminfactor=2 noopiter

@@ -704,16 +704,26 @@ Figures:
   P-side guide devices' p+ on P forward-biases into their well on VP when VP falls
   below P. The N port carries the same current, so it cancels in I(P) - I(N).
 - Extracted core, signoff sim: the operating point solves with ngspice's defaults
-  and no guesses at tt, slow_cold and fast_hot; step_tail 200.7 mV at slow_cold
+  and no guesses at tt, slow_cold and fast_hot in the ac and op_default benches;
+  step_tail 200.7 mV at slow_cold
   (was 8.9); startup at slow_cold met with both ramps (settle 0.74 ms following, 11.1
   ms late; ports 41.8 mV); THD -74.1 dB at fast_hot (was -60.6); otra_pm 80.0,
   port_p_pm 64.1, port_n_pm 54.3, buffer_pm 72.3 deg and ripple 42.7 dB at
-  slow_cold, all with no guesses.
-- The guesses and `.options itl1 gminfactor noopiter` left every fixture
-  (benches/chain.spice and benches/guesses.spice are gone: every deck includes
-  benches/fixture.spice, on the schematic and the extracted core alike); the
-  transient benches solve the operating point with the defaults and set their
-  transient options (reltol, abstol, gear) after it.
+  slow_cold, those with no guesses.
+- The transient benches solve the operating point first and set their transient
+  options (reltol, abstol, gear) after it, so the transient starts from that solution.
+- The fixtures keep their guesses and `.options itl1 gminfactor noopiter`
+  (benches/guesses.spice, loop_fixture.spice, ripple.sp). A whole signoff run with
+  every fixture stripped of them (signoff run signoff/kuscap.toml, extracted core)
+  lost the operating point (ngspice's transient fallback, caught by op_check) in 7 of
+  the 30 offset samples and 7 of the 30 THD samples at tt, 1 of the 30 ac samples, the
+  sampler at tt, the model bench at slow_cold, and otra_loop and port_n_loop at
+  fast_hot (0 deg: the kicked loop started from that state); with them back, every
+  one of those runs solves (signoff sim: offset 30 samples, mean +- 3 sigma -0.57 to
+  +0.93 mV; otra_pm 55.9 and port_n_pm 51.4 deg at fast_hot; sampler 0.259 mV at tt;
+  model_corner -0.10 % at slow_cold). Only op_default runs without them, and the
+  design runs of benches/design/ (schematic core) solve without them at tt and
+  slow_cold.
 Tried on the way (plain ngspice on the schematic chain, build/scratch):
 - The bias-set element with the old guide (2u/1u, wells on their own nodes, inner
   node PM of its own): solved at every corner; after a 100 ms ramp VP - P sat -21 mV
@@ -726,6 +736,9 @@ Tried on the way (plain ngspice on the schematic chain, build/scratch):
 - A test-deck slip that cost several runs: in ngspice `w={x}u` is not x microns (the
   unit after a brace expression is not applied), so those devices were metres long or
   wide and their currents meaningless; sizes in decks are written out.
+Also (review R14): OD's track in the top channel ran beside P's (25.2 fF from P
+to OD against 0.97 fF from N, extraction); the channel's order is now VSS OD VP P N
+VN, so P and N see the same neighbours: 0.54 and 0.78 fF (make lvs).
 Cost: 18 devices, the core 53 um taller (595 x 395 um, 235,800 um2 from signoff's
 figure), 0.24 uA.
 Still open: op_default. The element's corner (0.03 Hz) is what keeps the port quiet,
