@@ -212,8 +212,8 @@ doc/plots/ from the last signoff runs in build/ (after `make test`).
 
 layout/kuscap_core.tcl draws kuscap_core in Magic (with res_array.tcl,
 cap_array.tcl and otra.tcl), writes build/layout/kuscap_core.gds and adds the
-layers Magic leaves out of rhigh (layout/gds_fix.py). 594.4 x 341.9 um
-(203,250 um², from signoff's figure kuscap_core.area_um2), against the plan's
+layers Magic leaves out of rhigh (layout/gds_fix.py). 596.5 x 395.3 um
+(235,800 um², from signoff's figure kuscap_core.area_um2), against the plan's
 0.1 mm². The 29 resistor units are one row of 0.5 um rhigh segments (six
 308.85 um segments a unit), R1's four units at the centroid, R2's 25 mirrored
 about it, shorted dummies and a p+ ring on VSS at the ends; Cs, CFP and CFN are
@@ -221,16 +221,21 @@ about it, shorted dummies and a p+ ring on VSS at the ends; Cs, CFP and CFN are
 VSS; the OTRA's pairs are common-centroid rows (A B B A B A A B); each port's
 input pair is two such rows of 30 um fingers, the second row's pattern the
 first's complement, and its mirror a 2 x 2 common centroid (A B over B A); the P
-and N ports are drawn alike and mirrored. Its ports, labelled on metal at the top edge,
+and N ports are drawn alike and mirrored. The ports' DC path (design note 34) takes two
+rows at the OTRA's top: each port's bias-set pair (MQN, MQP) beside the generator's
+half that serves it (the NMOS half left, the PMOS half right, each ten-finger diode
+drawn as one device), and the diode guides stand mirrored on both sides of the first
+of the old rows. Its ports, labelled on metal at the top edge,
 are VDD VSS IB_OTRA VREF CX O REF OD VPO VP VNO VN, each pair of a cut net side by
 side for the level above to strap. signoff run signoff/kuscap_core.toml: DRC 0
 errors (the kit's KLayout decks), LVS match, extraction (capacitance only).
 
 ![kuscap_core layout](layout/kuscap_core.png)
 
-Seen in the extraction and not yet balanced: P has 1.5 fF more to VSS than N,
-and P-to-VP coupling is 16 fF more than N-to-VN (mostly the pseudo-resistor,
-which only P has; about 0.08 % of CFP).
+Seen in the extraction (make lvs, build/extracted/kuscap_core.spice, summed by net
+pair): P to VSS 75.4 fF and N to VSS 77.6 fF; P to VP 76.6 fF and N to VN 70.8 fF
+(0.03 % of CF apart); P to REF 29.0 fF and N to REF 20.1 fF; P to OD 0.54 fF and N
+to OD 0.78 fF (25.2 and 0.97 fF before OD's track moved, review R14).
 
 ## Design review
 
@@ -246,7 +251,7 @@ schematic's network and the extracted core, DR6 and DR7 the extracted core.
 | DR3 | the loop flat at high frequency | otra_loop, buffer_loop and the port loop benches (whole chain); `make dr3` (schematic core at tt, the chain of benches/fixture.spice, no guesses): 10 mV step, overshoot 0 % at OUT and 0.01 % at O, no crossing of O's ±0.1 mV band (no ringing); Re Y(CX) | open after three recorded attempts (note 29): Re Y(CX) reaches −8.49 uS near 562 kHz (goal ≥ 0 from 1 Hz to 10 MHz; Ceq 2.01 nF at 1 Hz); it does not reach OUT (stopband row met); margins met at every corner |
 | DR4 | one lumped R2 hides the line | `make dr4`: I(N)/V(O)·R2 up to 200 Hz within −0.22 % and −0.01 deg on the schematic's kuscap_net (at 2 kHz +1.12 %, +7.29 deg); on the extracted core (every other port held) ngspice's defaults find no operating point since the ports' bias-set DC path (dynamic gmin, true gmin and source stepping fail, then the transient operating point), so the run fails and gives no figure | closed at tt on the schematic (goal ±1 %, ±1 deg); open on the extracted core: its deck finds no operating point without solver options |
 | DR5 | the buffer's load is not 5 pF | buffer_loop with the whole network: 68.6 deg worst (fast_hot, extracted core) | closed: no guard well; the buffer drives REF and the output pole |
-| DR6 | 30 samples misread the offset | `make offset300`: 300 samples at tt, extracted core | every sample's operating point solves (gmin stepping first, note 30); mean −0.123 mV, σ 0.143 mV, mean ± 3σ −0.55 to +0.31 mV against ±20 mV. Open on the review's second test: the sign-off row's 30 samples give σ 0.121 mV, 15 % under the 300-sample σ (the review asks 10 %; a 30-sample σ has about 13 % standard error) |
+| DR6 | 30 samples misread the offset | `make offset300`: 300 samples at tt, extracted core | last run before the ports' DC path of note 34: every sample's operating point solved (gmin stepping first, note 30); mean −0.123 mV, σ 0.143 mV, mean ± 3σ −0.55 to +0.31 mV against ±20 mV; the sign-off row's 30 samples then gave σ 0.121 mV, 0.85 times the 300-sample σ, inside the restated test's 0.74 to 1.26 (review R10). Open until rerun on this circuit, listed |
 | DR7 | noise hot with bcs passives | project row noise_hot: 8.99 uV at fast_hot (extracted core) | closed (10 uV limit) |
 | DR8 | R1 = 2 MOhm not taken | noise and attenuation rows together: 7.64 uV, 27.5 dB at tt with R1 = 1.5 MOhm (extracted core) | closed |
 | DR9 | abstol too coarse for nA ports | thd and offset run at abstol 1e-15 (set after op); `make dr9` (schematic core at tt, no guesses): 1e-15 against 1e-16 | closed: thd differs 0.079 % (−95.140 against −95.066 dB), offset 0.008 % (0.1847 mV both) |
@@ -256,19 +261,33 @@ The review of the first landing (R1 to R6, issue 6):
 | ID | finding | bench, row or run | status |
 |---|---|---|---|
 | R1 | the stop band comes back above 3 kHz | row stopband (ac.stop_db, 2 kHz to 10 MHz) | closed: output pole kuscap_out, 24.3 dB worst (fast_hot), note 13 |
-| R2 | wideband noise 216 uV | stretch row noise_wideband | closed: 18.1 uV tt, 15.3 uV slow_cold |
-| R3 | THD 30 dB worse hot | `make thd_hot`: 30 samples at fast_hot, extracted core, −61.1 to −59.8 dB | mechanism found (P's pseudo-resistor, note 16); row met |
-| R4 | a large step starves the gain stage | step bench, row step_tail | open: 8.9 mV at slow_cold against 150 mV after three attempts (note 14, doc/attempts/), listed |
-| R5 | benches start in a state the chip does not reach | startup row startup_ports; the step bench runs from the operating point and from the ramped state | open: 206.4 mV at slow_cold against 100 mV after the same three attempts, listed |
+| R2 | wideband noise 216 uV | stretch row noise_wideband | met at 18.1 and 15.3 uV with the output pole alone; missed again since the output driver (R8): 78.5 uV tt, 73.6 uV slow_cold (notes 32, 32a), listed |
+| R3 | THD 30 dB worse hot | row thd at fast_hot; `make thd_hot` (30 samples at fast_hot) not rerun since note 34 | P's pseudo-resistor (note 16); with the same DC path on both ports (note 34) its current cancels: −74.1 dB at fast_hot (signoff sim, extracted core, before the fixtures' guesses came back) against −60.6 dB |
+| R4 | a large step starves the gain stage | step bench, row step_tail | closed by the ports' DC path (note 34): 200.7 mV at slow_cold (was 8.9 mV) |
+| R5 | benches start in a state the chip does not reach | startup row startup_ports; the step bench runs from the operating point and from the ramped state | closed (note 34): the ports' outputs within 100 mV of their inputs at every corner, after both ramps |
 | R6 | ground ripple through the R2 line's body | ripple bench, row ripple | closed: CD and CO returned (note 15), 45.1 dB worst |
 | case 3 (issue 4) | port amplifiers' own loops | port_p_loop and port_n_loop benches, rows port_p_pm, port_n_pm | closed: 63.7 and 52.0 deg worst; a kick test in place of the Nyquist count (note 18) |
+
+The review of the third landing (R7 to R15):
+
+| ID | finding | bench, row or run | status |
+|---|---|---|---|
+| R7 | the ports' DC set by leakage | rows step_tail, startup_ports, op_default; thd at fast_hot; ac prints ceq_0p5hz_nf, ceq_1hz_nf, gp_1hz_ns | a designed DC path on both ports (note 34): step_tail and startup_ports met, THD −74.1 dB at fast_hot; the operating point solves with ngspice's defaults at the three corners, but op_default misses (the ramped state 4 to 97 mV off), listed after three attempts |
+| R8 | OUT cannot drive a switched sampler | sampler bench, row sampler | closed: output driver kuscap_drv (note 32); its cost, the wideband noise, listed (R2) |
+| R9 | benches run only on the extracted core | `signoff sim ... --schematic` | open: the fixtures keep guesses that name the extracted nets (note 34); listed |
+| R10 | DR6's second test ill-posed | offset300 against the 30 samples | restated test met on the last 300-sample run (0.85 times), which predates note 34; listed until rerun |
+| R11 | the model's corner row cannot fail; no stop band | model bench | open (the issue on the model's fidelity); listed |
+| R12 | a late bias never settled at slow_cold | startup bench: two ramps, the bias following VDD and arriving 5 ms late | closed (note 34): startup rows met at every corner with both ramps |
+| R13 | wells on P's DC path, none extracted | the DC path's wells | closed: the guide's wells on VP and VN, the element's on VDD and VSS; no well on P, N or the middle nodes (note 34) |
+| R14 | gate-poly capacitance over-counted; OD beside P | extraction | OD's lane moved (P and N to OD 0.54 and 0.78 fF); the gate-poly over-count not yet confirmed; listed |
+| R15 | Ceq also carries CFN/CFP | README, datasheet, the MIM array's header | closed: the three say Ceq = Cs (R2/R1) (CFN/CFP) |
 
 The second review's cases (issue 4) are in doc/design_review.rst.
 
 ## Layout of the repository
 
 - cells/: the leaf schematics (kuscap_otra, kuscap_buf, kuscap_bias,
-  kuscap_net, kuscap_rs, kuscap_out); build/xschem/ gets their netlists
+  kuscap_net, kuscap_rs, kuscap_out, kuscap_drv); build/xschem/ gets their netlists
   (`make netlist`).
 - layout/: the core's Magic script and its parts, the GDS fix-up,
   the make rules (layout.mk) and the layout's picture.

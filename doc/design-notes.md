@@ -748,3 +748,8 @@ op_default, extracted core; the late bias worst). Three attempts at a faster set
 (doc/attempts/opdefault_*.md: a start-up boost, a softer boost, a stronger element)
 lost the operating point at ss 0 C or moved the OTRA's balance; the row stays in
 signoff/pending with its figures.
+Also failed since (make design, schematic core, no guesses): dr4 on the extracted core,
+whose deck holds every port of the drawn core with a source, finds no operating point
+with the defaults (it did with `itl1=5000 gminfactor=2`, a diagnostic not kept): listed;
+and dr3's step deck, with `reltol=1e-4` set after the operating point, lost the
+transient's own operating point, so it sets `abstol=1e-15` after it, as the step bench.
