@@ -5,19 +5,21 @@
 * (5 us apart). It is an extra switched 5 pF: the fixture's fixed 5 pF (xcload, the
 * next stage's wiring and input) stays on OUT, as every other row sees it, so while
 * the switch is closed OUT carries 10 pF.
-* The source sits at a DC level, the top of the input range (mid-supply + 0.25 V) in
-* the first run and the bottom (mid-supply - 0.25 V) in the second, each from its own
-* operating point. Track windows start at 0.2, 1.2, ... 5.2 ms; the first two of the
-* six samples are skipped (the chain's first charge sharing from its operating
-* point), the last four judged. For each judged sample: the sampled value, V(SC) at
+* The source moves from mid-supply, where the operating point is solved, to a DC level
+* in 0.5 ms at the start of each run: the top of the input range (mid-supply + 0.25 V)
+* in the first run and the bottom (mid-supply - 0.25 V) in the second (at ss, 0 C the
+* operating point solved at the top of the range was ngspice's transient fallback).
+* Track windows start at 0.2, 1.2, ... 10.2 ms; the first seven of the eleven samples
+* are skipped (the move and the filter's settling, about 1.3 ms at ss, 0 C), the last
+* four judged. For each judged sample: the sampled value, V(SC) at
 * the end of the track window (switch still closed, 10 ns before its clock falls),
 * against OUT's settled value, the mean of V(OUT) over the 20 us before the window.
 * Prints err_top_mv and err_bot_mv, the largest |sampled - settled| of each run,
 * err_mv, the larger of the two, and out_top_v and out_bot_v (OUT settled, last sample).
 .include benches/chain.spice
 vdd vdd 0 {vdd}
-* the source: mid-supply plus the level (alter'd between the runs)
-vsrc src srcm dc 0.25
+* the source: mid-supply, plus the level reached in 0.5 ms (alter'd between the runs)
+vsrc src srcm dc 0 pwl(0 0 0.5m 0.25)
 esrcm srcm 0 vdd 0 0.5
 * the sampler, the next stage's input: track gate (NMOS and PMOS, each 10u/0.5u, a few
 * kOhm at the 2 V top of the range with VDD = 3 V) onto SC, reset switch to VSS
@@ -39,11 +41,11 @@ op
 option reltol=1e-4 method=gear
 save out sc src trk
 * ---- top of the input range ----
-tran 1u 5.3m 0 1u
+tran 1u 10.3m 0 1u
 let m_err = 0
 let m_out = -1
-let m_j = 2
-while m_j < 6
+let m_j = 7
+while m_j < 11
   let m_t0 = 0.2e-3 + m_j * 1e-3
   let m_t1 = m_t0 + 2e-6 - 10e-9
   let m_tb = m_t0 - 20e-6
@@ -69,12 +71,12 @@ end
 set errtop = "$&m_err"
 set outtop = "$&m_out"
 * ---- bottom of the input range ----
-alter vsrc dc = -0.25
-tran 1u 5.3m 0 1u
+alter @vsrc[pwl] = [ 0 0 0.5m -0.25 ]
+tran 1u 10.3m 0 1u
 let m_err = 0
 let m_out = -1
-let m_j = 2
-while m_j < 6
+let m_j = 7
+while m_j < 11
   let m_t0 = 0.2e-3 + m_j * 1e-3
   let m_t1 = m_t0 + 2e-6 - 10e-9
   let m_tb = m_t0 - 20e-6

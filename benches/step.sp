@@ -16,7 +16,10 @@
 *              beside the chain (RREF, CREF), not in it.
 * Also ramp_out_err_mv: |V(OUT) - source| just before the ramp run's first step (how
 * far the ramp left OUT from its settled level; the startup bench judges this).
-.include benches/chain.spice
+* the fixture without the guesses of benches/chain.spice: with them the operating point
+* at ss, 0 C was ngspice's transient fallback; without them it solves at every corner
+* (design note 34)
+.include benches/fixture.spice
 * vdd starts flat at its full value, so that op solves the working state; the ramp
 * run puts the ramp from 0 V in its place (alter), as benches/startup.sp does
 vdd vdd 0 dc {vdd} pwl(0 {vdd} 100u {vdd})

@@ -721,9 +721,14 @@ Figures:
   fast_hot (0 deg: the kicked loop started from that state); with them back, every
   one of those runs solves (signoff sim: offset 30 samples, mean +- 3 sigma -0.57 to
   +0.93 mV; otra_pm 55.9 and port_n_pm 51.4 deg at fast_hot; sampler 0.259 mV at tt;
-  model_corner -0.10 % at slow_cold). Only op_default runs without them, and the
-  design runs of benches/design/ (schematic core) solve without them at tt and
-  slow_cold.
+  model_corner -0.10 % at slow_cold). The next whole run (.ci/run on a clean clone)
+  then lost the operating point at slow_cold in two benches that had solved without
+  the guesses: step (so it includes benches/fixture.spice, without them: 200.8 mV at
+  slow_cold, signoff sim, every corner solved) and sampler, whose operating point was
+  solved with the input at the top of its range (it is now solved at mid-supply and
+  the source moves to its level in 0.5 ms: 0.215 to 0.346 mV, signoff sim, every
+  corner). op_default and step run without guesses; so do the design runs of
+  benches/design/ (schematic core) at tt and slow_cold.
 Tried on the way (plain ngspice on the schematic chain, build/scratch):
 - The bias-set element with the old guide (2u/1u, wells on their own nodes, inner
   node PM of its own): solved at every corner; after a 100 ms ramp VP - P sat -21 mV
