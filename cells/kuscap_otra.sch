@@ -271,7 +271,8 @@ T {---- the generator of GN and GP: REF-referenced, drawing no current from REF 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 450 0 0 {name=MLTA l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {MLTA 1u/4u: follower from REF (its gate only: REF carries no generator current), 40 nA; with MLTB
 (100 times its width at the same current) it puts TB = REF - nUt ln(100) (translinear), so GN - REF is
-MLTC's Vgs less that: the element's current is MLTC's 40 nA x (1u/100u) x (1/100)} 1540 400 0 0 0.15 0.15 {}
+MLTC's Vgs less that: by the ratios the element carries at most MLTC's 40 nA x (1u/100u) x (1/100) = 4 pA;
+the DC sweeps give 0.1 to 0.6 pA, since MQNP's source sits at REF, 0.16 V above MLTC's (body effect)} 1540 400 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1520 420 0 1 {name=l233 lab=VDD}
 C {devices/lab_pin.sym} 1480 450 0 0 {name=l234 lab=REF}
 C {devices/lab_pin.sym} 1520 480 0 1 {name=l235 lab=TA}

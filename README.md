@@ -63,52 +63,59 @@ driver).
 
 ## Results
 
-Figures from `signoff run signoff/kuscap.toml` (2026-12-25, build/signoff/kuscap/spec/values.csv),
-with the core extracted from its layout (kuscap_core: the OTRA, R1/R2, Cs and
-their companions) and the blocks outside it as schematics (kuscap_buf,
-kuscap_bias, kuscap_rs, kuscap_out). `signoff run` on both configurations gives
-the verdict (see Sign-off). Corners: tt
-(3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, wcs passives), fast_hot (ff, 3.6 V,
-70 C, bcs passives). "Met" means met at every corner the row names.
+Figures from `signoff run signoff/kuscap.toml` in `.ci/run` on a clean clone
+(2026-12-26, build/signoff/kuscap/spec/values.csv; the step_tail and sampler rows
+from the second such run, after their benches changed: see Sign-off), with the
+core extracted from its layout (kuscap_core: the OTRA, R1/R2, Cs and their
+companions) and the blocks outside it as schematics (kuscap_buf, kuscap_bias,
+kuscap_rs, kuscap_out, kuscap_drv). `signoff run` on both configurations gives the
+verdict (see Sign-off). Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, wcs
+passives), fast_hot (ff, 3.6 V, 70 C, bcs passives). "Met" means met at every
+corner the row names.
 
 | row | figure | limit | tt | slow_cold | fast_hot | met | source |
 |---|---|---|---|---|---|---|---|
-| corner | ac.corner_hz | 110 to 230 Hz | 153.8 | 124.2 | 194.4 | yes | extracted core |
-| corner (kuscap_core.toml) | ac.corner_hz | 110 to 230 Hz | 153.8 | 124.2 | 194.4 | yes | extracted core |
-| passband_loss | ac.loss_10hz_db | ≤ 0.5 dB | 0.019 | 0.028 | −0.013 | yes | extracted core |
-| attenuation | ac.atten_2k_db | ≥ 17 dB | 27.5 | 29.7 | 24.3 | yes | extracted core |
-| stopband (project) | ac.stop_db, 2 kHz to 10 MHz | ≥ 17 dB | 27.5 | 29.7 | 24.3 | yes | extracted core |
-| noise | noise.out_uv | ≤ 10 uV | 7.64 | 6.99 | (not named) | yes | extracted core |
-| noise_hot (project, DR7) | noise.out_uv | ≤ 10 uV | | | 8.99 | yes | extracted core |
-| noise_stretch (stretch) | noise.out_uv | ≤ 6 uV | 7.64 | 6.99 | (not named) | no | extracted core |
-| noise_wideband (project, stretch) | noise.out_wide_uv, 0.5 Hz to 10 MHz | ≤ 29 uV | 18.1 | 15.3 | (not named) | yes | extracted core |
-| thd | thd.thd_db | ≤ −46 dB | −91.2 | −91.7 | −60.6 | yes | extracted core |
-| thd_mismatch (project) | thd.thd_db, 30 samples at tt | ≤ −46 dB | −92.9 to −86.0 | | | yes | extracted core |
-| offset | offset.out_mv, 3σ of 30 samples | ±20 mV | −0.53 to +0.19 | | | yes | extracted core |
-| supply | supply.idd_ua | ≤ 40 uA | 22.2 | | | yes | extracted core |
-| corner_mismatch (stretch) | ac.corner_hz, 30 samples | 150 to 170 Hz | 153.5 to 154.1 | | | yes | extracted core |
-| function_typ | ceq.ceq_nf | 1.9 to 2.1 nF | 2.015 | | | yes | extracted core |
-| function | ceq.ceq_nf | 1.7 to 2.3 nF | 2.015 | 2.236 | 1.793 | yes | extracted core |
-| otra_pm | otra_loop.pm_deg | ≥ 45 deg | 69.9 | 80.0 | 55.3 | yes | extracted core |
-| buffer_pm | buffer_loop.pm_deg (at REF) | ≥ 45 deg | 75.2 | 78.3 | 68.6 | yes | extracted core |
-| port_p_pm (project) | port_p_loop.pm_deg | ≥ 45 deg | 65.3 | 64.9 | 63.7 | yes | extracted core |
-| port_n_pm (project) | port_n_loop.pm_deg | ≥ 45 deg | 53.5 | 54.8 | 52.0 | yes | extracted core |
-| startup | startup.settle_ms | ≤ 50 ms | 1.22 | 0.76 | 1.74 | yes | extracted core |
-| startup_state (project) | startup.state_err_mv | ≤ 5 mV | 0.014 | 0.051 | 0.040 | yes | extracted core |
-| startup_supply (project) | startup.idd_err_pct | ≤ 5 % | 0.0006 | 0.015 | 0.0005 | yes | extracted core |
-| startup_ports (project) | startup.port_err_mv | ≤ 100 mV | 22.8 | 206.4 | 5.1 | no | extracted core |
-| step_tail (project) | step.tail_mv | ≥ 150 mV | 278.2 | 8.9 | 514.3 | no | extracted core |
-| ripple (project) | ripple.vss_rej_db at 50 Hz | ≥ 40 dB | 54.0 | 45.1 | 52.0 | yes | extracted core |
-| model_corner | model.corner_err_pct | ±5 % | −0.006 | −0.006 | −0.006 | yes | model against the extracted core |
-| model_ecg | model.ecg_err_pct | ≤ 2 % | 0.51 | 0.57 | 0.42 | yes | model |
+| corner | ac.corner_hz | 110 to 230 Hz | 153.4 | 123.9 | 193.4 | yes | extracted core |
+| corner (kuscap_core.toml) | ac.corner_hz | 110 to 230 Hz | 153.4 | 123.9 | 193.4 | yes | extracted core |
+| passband_loss | ac.loss_10hz_db | ≤ 0.5 dB | 0.019 | 0.028 | 0.013 | yes | extracted core |
+| attenuation | ac.atten_2k_db | ≥ 17 dB | 27.2 | 29.2 | 24.2 | yes | extracted core |
+| stopband (project) | ac.stop_db, 2 kHz to 10 MHz | ≥ 17 dB | 27.2 | 29.2 | 24.2 | yes | extracted core |
+| noise | noise.out_uv | ≤ 10 uV | 7.79 | 7.14 | (not named) | yes | extracted core |
+| noise_hot (project, DR7) | noise.out_uv | ≤ 10 uV | | | 9.18 | yes | extracted core |
+| noise_stretch (stretch) | noise.out_uv | ≤ 6 uV | 7.79 | 7.14 | (not named) | no | extracted core |
+| noise_wideband (project, stretch) | noise.out_wide_uv, 0.5 Hz to 10 MHz | ≤ 29 uV | 78.5 | 73.6 | (not named) | no | extracted core |
+| thd | thd.thd_db | ≤ −46 dB | −89.3 | −85.9 | −74.4 | yes | extracted core |
+| thd_mismatch (project) | thd.thd_db, 30 samples at tt | ≤ −46 dB | −88.5 to −70.0 | | | yes | extracted core |
+| offset | offset.out_mv, 3σ of 30 samples | ±20 mV | −0.57 to +0.93 | | | yes | extracted core |
+| supply | supply.idd_ua | ≤ 40 uA | 31.6 | | | yes | extracted core |
+| corner_mismatch (stretch) | ac.corner_hz, 30 samples | 150 to 170 Hz | 153.1 to 153.7 | | | yes | extracted core |
+| function_typ | ceq.ceq_nf | 1.9 to 2.1 nF | 2.014 | | | yes | extracted core |
+| function | ceq.ceq_nf | 1.7 to 2.3 nF | 2.014 | 2.235 | 1.794 | yes | extracted core |
+| otra_pm | otra_loop.pm_deg | ≥ 45 deg | 70.4 | 81.1 | 55.9 | yes | extracted core |
+| buffer_pm | buffer_loop.pm_deg (the smaller of REF's buffer and OUT's driver) | ≥ 45 deg | 68.3 | 72.3 | 64.0 | yes | extracted core |
+| port_p_pm (project) | port_p_loop.pm_deg | ≥ 45 deg | 65.1 | 64.3 | 63.2 | yes | extracted core |
+| port_n_pm (project) | port_n_loop.pm_deg | ≥ 45 deg | 52.9 | 54.3 | 51.4 | yes | extracted core |
+| startup | startup.settle_ms (worse of two ramps) | ≤ 50 ms | 9.97 | 11.08 | 9.48 | yes | extracted core |
+| startup_state (project) | startup.state_err_mv | ≤ 5 mV | 0.036 | 0.014 | 0.055 | yes | extracted core |
+| startup_supply (project) | startup.idd_err_pct | ≤ 5 % | 0.0044 | 0.0028 | 0.0037 | yes | extracted core |
+| startup_ports (project) | startup.port_err_mv | ≤ 100 mV | 93.9 | 41.7 | 97.1 | yes | extracted core |
+| op_default (project) | op_default.err_mv | ≤ 5 mV | 91.8 | 53.2 | 97.2 | no (listed, three attempts) | extracted core |
+| step_tail (project) | step.tail_mv | ≥ 150 mV | 431.8 | 200.8 | 732.2 | yes | extracted core |
+| ripple (project) | ripple.vss_rej_db at 50 Hz | ≥ 40 dB | 49.6 | 42.7 | 54.9 | yes | extracted core |
+| sampler (project) | sampler.err_mv | ≤ 0.5 mV | 0.262 | 0.346 | 0.215 | yes | extracted core |
+| model_corner | model.corner_err_pct | ±5 % | 0.041 | 0.056 | 0.023 | yes | model against the extracted core |
+| model_ecg | model.ecg_err_pct | ≤ 2 % | 0.41 | 0.44 | 0.34 | yes | model |
 
-The step bench also prints the output's largest deviation from a first-order
-filter at the chain's own corner during a 0.5 V step (glitch_mv): 23.7, 40.0
-and 27.4 mV at tt, slow_cold and fast_hot (the larger of the runs from the
-operating point and from the ramped state). The largest step handled without
-starving the gain stage is not yet established: a 0.5 V step from the solved
-operating point at slow_cold takes the tail node to 8.9 mV (row step_tail,
-listed; 300.6 mV from the ramped state).
+The startup rows take the worse of two supply ramps, the bias following VDD and the
+bias arriving 5 ms late (review R12); the late ramp sets startup (about 10 ms after
+t = 0) and startup_ports (its VP - P 100 ms after the ramp). The ac bench also
+prints the emulated capacitance and loss at low frequency from the admittance at
+CX: Ceq at 0.5 Hz 2.020, 2.238 and 1.840 nF, at 1 Hz 2.016, 2.236 and 1.823 nF, and the
+parallel loss gp at 1 Hz +0.28, +0.20 and +0.33 nS at tt, slow_cold and fast_hot (before
+the ports' DC path of note 34, fast_hot read 1.38 nF at 1 Hz and −4.8 nS). The step bench
+prints the output's largest deviation from a first-order filter at the chain's own
+corner during a 0.5 V step (glitch_mv), also in the datasheet: a 0.5 V step
+across the whole input range keeps the gain stage's tail at 200.8 mV or more (slow_cold), and the output's largest deviation from the ideal filter then is 20.2, 42.2 and 19.9 mV at tt, slow_cold and fast_hot.
 
 The model rows come from the model bench (tools/model_bench.py, a command
 bench): at each corner it runs the extracted core and the blocks briefly (op,
@@ -134,14 +141,18 @@ wires Cs past RC in the schematic and in the layout alike, and otra_pm must
 fail on it (it reads 0 deg: the kicked closed loop does not settle).
 tests/faults/r1_unit_left_out.patch straps one R1 unit's CX end to O, in the
 schematic and the layout alike: Ceq falls to 1.51 nF and the function row must
-fail; the model bench's fitted ceq_nf moves from 2.019 to 1.520 nF with it
-(signoff sim of the patched copy at tt).
+fail; the model bench's fitted ceq_nf moved from 2.019 to 1.520 nF with it
+(signoff sim of the patched copy at tt, on the circuit before design notes 32 to 34;
+the sign-off's fault runs on this circuit catch both faults).
 tests/faults/layout_cf_tops_swapped.patch exchanges CFP's and CFN's top-plate
 straps in the layout script, and LVS of kuscap_core must fail on it. The unmet
 rows and the open review findings below stand in signoff/pending with their
 reasons.
 
 ### Crossings, outside CI (`make crossings`, extracted core)
+
+Not rerun since the output driver and the ports' DC path (design notes 32 to 34): the
+table below is the circuit before them, and stays here as that run's record.
 
 Run on 2026-12-25 with the port amplifiers of design note 28, the core extracted
 from its layout (sweeps/crossings.toml includes signoff/kuscap.toml), mismatch
@@ -186,10 +197,15 @@ of the lock. In kuscap.toml the core is listed with its layout, so every row
 runs on the extracted core. The core's cut nets (O and OD, VP and VPO, VN and
 VNO) are ports of the drawn core, joined in spice/kuscap.spice, so the loop
 benches cut the extracted core there (design notes 21 and 23). `.ci/run` on a
-clean clone with HOME empty took 26 minutes on 8 cores (2026-12-25): SIGNOFF OPEN
-for kuscap.toml (22 of 24 spec items; step_tail and startup_ports open, each with
-its three attempts' records, doc/attempts/, as out_of_reach), SIGNOFF PASS for
-kuscap_core.toml.
+clean clone with HOME empty and the shared folder beside it took 33 minutes on 8
+cores (2026-12-26, at the commit before this text): SIGNOFF OPEN for kuscap.toml
+(25 of 26 spec items met; op_default open with its three attempts' records,
+doc/attempts/opdefault_*.md, as out_of_reach; both planted circuit faults caught),
+SIGNOFF PASS for kuscap_core.toml (DRC, LVS, the corner row, the layout fault
+caught). The run before it, at the previous commit, failed: the step and sampler
+benches lost their operating point at slow_cold (design note 34 says what changed).
+The operating-point guesses and options stay in the sign-off fixtures
+(benches/guesses.spice; note 34); op_default and step run without them.
 
 ## Two commands
 

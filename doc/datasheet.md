@@ -7,8 +7,8 @@ Kuscap is a grounded capacitance multiplier in IHP SG13G2 (sg13_hv MOS) that emu
 Amplifier (OTRA) and the resistor ratio Km = R2/R1 = 100; with its series resistor Rs
 and a buffer it is a first-order low-pass filter of about 155 Hz for an ECG channel.
 Every figure below names its source: the extracted core (kuscap_core extracted from
-its Magic layout, the blocks outside it as schematics: buffer, bias, Rs and the output
-pole), or the Verilog-A model (model/kuscap.va), and the run that made it.
+its Magic layout, the blocks outside it as schematics: buffer, bias, Rs, the output
+pole and the output driver), or the Verilog-A model (model/kuscap.va), and the run that made it.
 Last verdict of `signoff run signoff/kuscap.toml`: SIGNOFF OPEN.
 
 ## Pins
@@ -21,7 +21,7 @@ Last verdict of `signoff run signoff/kuscap.toml`: SIGNOFF OPEN.
 | VREF | input | the filter's signal ground, mid-supply, from the system |
 | IN | input | filter input, from a source of about 10 kOhm; 0.5 Vpp range about VREF |
 | CX | analog | the emulated capacitor's node (2.0 nF to VREF), after Rs |
-| OUT | output | buffered output through a 1.5 MOhm, 50 pF output pole; for a 5 pF sampling load |
+| OUT | output | the output pole's node (1.5 MOhm into 50 pF) copied by a unity-gain driver; drives a 5 pF load and a switched 5 pF sampler (2 us track) |
 
 ## Operating conditions
 
@@ -32,10 +32,11 @@ fast_hot (ff, 3.6 V, 70 C, bcs passives).
 ## Block diagram
 
 ```
- src 10k      Rs 487k (kuscap_rs)   CX                  REF   RO 1.5M    OUT ── 5 pF
- ──/\/\/── IN ──/\/\/────────────────┬──────────[BUF +]──┬──/\/\/──┬──
-                                     │   R1      [BUF -]──┤          ── CO 50 pF
-                                     └─/\/\/── O         │          │  to VREF
+ src 10k      Rs 487k (kuscap_rs)   CX                  REF   RO 1.5M  PO          OUT ── 5 pF
+ ──/\/\/── IN ──/\/\/────────────────┬──────────[BUF +]──┬──/\/\/──┬──[DRV +]──┬──
+                                     │   R1      [BUF -]──┤          ── [DRV -]──┘
+                                     └─/\/\/── O         │  CO 50 pF │  (kuscap_drv:
+                                               │         │  to VREF  │   unity gain)
                                                │         │  (kuscap_out)
           VREF ──||── PCS ─/\/\/─ P ┌────────┐ │         │ REF: the OTRA's
           Cs 20 pF       RC 2M      │  OTRA  ├─┘         │ inner ground
@@ -55,47 +56,49 @@ Unmet rows are listed in signoff/pending with their reasons.
 
 | row | figure | limit | min | typ (tt) | max | corners | mismatch samples | met | source |
 |---|---|---|---|---|---|---|---|---|---|
-| corner | ac.corner_hz | 110 to 230 Hz | 124.2 | 153.8 | 194.4 | tt slow_cold fast_hot |  | yes | extracted core |
-| passband_loss | ac.loss_10hz_db | ≤ 0.5 dB | -0.01274 | 0.01875 | 0.02842 | tt slow_cold fast_hot |  | yes | extracted core |
-| attenuation | ac.atten_2k_db | ≥ 17 dB | 24.29 | 27.48 | 29.7 | tt slow_cold fast_hot |  | yes | extracted core |
-| noise | noise.out_uv | ≤ 10 uV | 6.985 | 7.636 | 7.636 | tt slow_cold |  | yes | extracted core |
-| noise_stretch | noise.out_uv | ≤ 6 uV | 6.985 | 7.636 | 7.636 | tt slow_cold |  | no (stretch) | extracted core |
-| thd | thd.thd_db | ≤ -46 dB | -91.7 | -91.24 | -60.57 | tt slow_cold fast_hot |  | yes | extracted core |
-| offset | offset.out_mv | -20 to 20 mV |  |  |  |  | mean ± 3 sigma -0.5332 to 0.1943 (30 samples) | yes | extracted core |
-| supply | supply.idd_ua | ≤ 40 uA | 22.2 | 22.2 | 22.2 | tt |  | yes | extracted core |
-| corner_mismatch | ac.corner_hz | 150 to 170 Hz |  |  |  |  | 153.5 to 154.1 (30) | yes (stretch) | extracted core |
-| function_typ | ceq.ceq_nf | 1.9 to 2.1 nF | 2.015 | 2.015 | 2.015 | tt |  | yes | extracted core |
-| function | ceq.ceq_nf | 1.7 to 2.3 nF | 1.793 | 2.015 | 2.236 | tt slow_cold fast_hot |  | yes | extracted core |
-| otra_pm | otra_loop.pm_deg | ≥ 45 deg | 55.33 | 69.87 | 80.04 | tt slow_cold fast_hot |  | yes | extracted core |
-| buffer_pm | buffer_loop.pm_deg | ≥ 45 deg | 68.6 | 75.19 | 78.28 | tt slow_cold fast_hot |  | yes | extracted core |
-| startup | startup.settle_ms | ≤ 50 ms | 0.7583 | 1.222 | 1.741 | tt slow_cold fast_hot |  | yes | extracted core |
-| model_corner | model.corner_err_pct | -5 to 5 % | -0.006261 | -0.006261 | -0.006043 | tt slow_cold fast_hot |  | yes | model (against the extracted core) |
-| model_ecg | model.ecg_err_pct | ≤ 2 % | 0.4289 | 0.5113 | 0.5749 | tt slow_cold fast_hot |  | yes | model (against the extracted core) |
-| thd_mismatch | thd.thd_db | ≤ -46 dB |  |  |  |  | -92.86 to -86.02 (30) | yes | extracted core |
-| startup_state | startup.state_err_mv | ≤ 5 mV | 0.01382 | 0.01382 | 0.05051 | tt slow_cold fast_hot |  | yes | extracted core |
-| startup_supply | startup.idd_err_pct | ≤ 5 % | 0.0004676 | 0.0006174 | 0.01495 | tt slow_cold fast_hot |  | yes | extracted core |
-| stopband | ac.stop_db | ≥ 17 dB | 24.29 | 27.48 | 29.7 | tt slow_cold fast_hot |  | yes | extracted core |
-| noise_wideband | noise.out_wide_uv | ≤ 29 uV | 15.3 | 18.07 | 18.07 | tt slow_cold |  | yes (stretch) | extracted core |
-| step_tail | step.tail_mv | ≥ 150 mV | 8.885 | 278.2 | 514.3 | tt slow_cold fast_hot |  | no | extracted core |
-| ripple | ripple.vss_rej_db | ≥ 40 dB | 45.12 | 53.98 | 53.98 | tt slow_cold fast_hot |  | yes | extracted core |
-| port_p_pm | port_p_loop.pm_deg | ≥ 45 deg | 63.7 | 65.32 | 65.32 | tt slow_cold fast_hot |  | yes | extracted core |
-| port_n_pm | port_n_loop.pm_deg | ≥ 45 deg | 52.04 | 53.55 | 54.76 | tt slow_cold fast_hot |  | yes | extracted core |
-| startup_ports | startup.port_err_mv | ≤ 100 mV | 5.073 | 22.77 | 206.4 | tt slow_cold fast_hot |  | no | extracted core |
-| noise_hot | noise.out_uv | ≤ 10 uV | 8.989 |  | 8.989 | fast_hot |  | yes | extracted core |
+| corner | ac.corner_hz | 110 to 230 Hz | 123.9 | 153.4 | 193.4 | tt slow_cold fast_hot |  | yes | extracted core |
+| passband_loss | ac.loss_10hz_db | ≤ 0.5 dB | 0.01309 | 0.01879 | 0.02811 | tt slow_cold fast_hot |  | yes | extracted core |
+| attenuation | ac.atten_2k_db | ≥ 17 dB | 24.22 | 27.22 | 29.17 | tt slow_cold fast_hot |  | yes | extracted core |
+| noise | noise.out_uv | ≤ 10 uV | 7.144 | 7.793 | 7.793 | tt slow_cold |  | yes | extracted core |
+| noise_stretch | noise.out_uv | ≤ 6 uV | 7.144 | 7.793 | 7.793 | tt slow_cold |  | no (stretch) | extracted core |
+| thd | thd.thd_db | ≤ -46 dB | -89.28 | -89.28 | -74.37 | tt slow_cold fast_hot |  | yes | extracted core |
+| offset | offset.out_mv | -20 to 20 mV |  |  |  |  | mean ± 3 sigma -0.5731 to 0.9304 (30 samples) | yes | extracted core |
+| supply | supply.idd_ua | ≤ 40 uA | 31.56 | 31.56 | 31.56 | tt |  | yes | extracted core |
+| corner_mismatch | ac.corner_hz | 150 to 170 Hz |  |  |  |  | 153.1 to 153.7 (30) | yes (stretch) | extracted core |
+| function_typ | ceq.ceq_nf | 1.9 to 2.1 nF | 2.014 | 2.014 | 2.014 | tt |  | yes | extracted core |
+| function | ceq.ceq_nf | 1.7 to 2.3 nF | 1.794 | 2.014 | 2.235 | tt slow_cold fast_hot |  | yes | extracted core |
+| otra_pm | otra_loop.pm_deg | ≥ 45 deg | 55.9 | 70.44 | 81.07 | tt slow_cold fast_hot |  | yes | extracted core |
+| buffer_pm | buffer_loop.pm_deg | ≥ 45 deg | 63.98 | 68.27 | 72.31 | tt slow_cold fast_hot |  | yes | extracted core |
+| startup | startup.settle_ms | ≤ 50 ms | 9.482 | 9.965 | 11.08 | tt slow_cold fast_hot |  | yes | extracted core |
+| model_corner | model.corner_err_pct | -5 to 5 % | 0.02316 | 0.0406 | 0.05635 | tt slow_cold fast_hot |  | yes | model (against the extracted core) |
+| model_ecg | model.ecg_err_pct | ≤ 2 % | 0.3371 | 0.4112 | 0.4397 | tt slow_cold fast_hot |  | yes | model (against the extracted core) |
+| thd_mismatch | thd.thd_db | ≤ -46 dB |  |  |  |  | -88.49 to -69.96 (30) | yes | extracted core |
+| startup_state | startup.state_err_mv | ≤ 5 mV | 0.01382 | 0.03631 | 0.0552 | tt slow_cold fast_hot |  | yes | extracted core |
+| startup_supply | startup.idd_err_pct | ≤ 5 % | 0.002845 | 0.004378 | 0.004378 | tt slow_cold fast_hot |  | yes | extracted core |
+| stopband | ac.stop_db | ≥ 17 dB | 24.22 | 27.22 | 29.17 | tt slow_cold fast_hot |  | yes | extracted core |
+| noise_wideband | noise.out_wide_uv | ≤ 29 uV | 73.57 | 78.51 | 78.51 | tt slow_cold |  | no (stretch) | extracted core |
+| step_tail | step.tail_mv | ≥ 150 mV | 200.8 | 431.8 | 732.2 | tt slow_cold fast_hot |  | yes | extracted core |
+| ripple | ripple.vss_rej_db | ≥ 40 dB | 42.72 | 49.6 | 54.88 | tt slow_cold fast_hot |  | yes | extracted core |
+| port_p_pm | port_p_loop.pm_deg | ≥ 45 deg | 63.18 | 65.13 | 65.13 | tt slow_cold fast_hot |  | yes | extracted core |
+| port_n_pm | port_n_loop.pm_deg | ≥ 45 deg | 51.36 | 52.95 | 54.35 | tt slow_cold fast_hot |  | yes | extracted core |
+| startup_ports | startup.port_err_mv | ≤ 100 mV | 41.75 | 93.94 | 97.12 | tt slow_cold fast_hot |  | yes | extracted core |
+| noise_hot | noise.out_uv | ≤ 10 uV | 9.176 |  | 9.176 | fast_hot |  | yes | extracted core |
+| sampler | sampler.err_mv | ≤ 0.5 mV | 0.215 | 0.262 | 0.346 | tt slow_cold fast_hot |  | yes | extracted core |
+| op_default | op_default.err_mv | ≤ 5 mV | 53.17 | 91.83 | 97.17 | tt slow_cold fast_hot |  | no | extracted core |
 
 The drawn core's own configuration (signoff run signoff/kuscap_core.toml,
 build/signoff/kuscap_core/): DRC and LVS are its checks; its one row:
 
 | row | figure | limit | min | typ (tt) | max | corners | mismatch samples | met | source |
 |---|---|---|---|---|---|---|---|---|---|
-| corner | ac.corner_hz | 110 to 230 Hz | 124.2 | 153.8 | 194.4 | tt slow_cold fast_hot |  | yes | extracted core (kuscap_core.toml) |
+| corner | ac.corner_hz | 110 to 230 Hz | 123.9 | 153.4 | 193.4 | tt slow_cold fast_hot |  | yes | extracted core (kuscap_core.toml) |
 
 ## Response, noise and the model
 
 ![response](plots/response.png)
 
 Response of OUT over the source at the three corners (corners read by
-tools/corner.py from each run's ac_out.txt: 153.8, 124.2 and 194.4 Hz)
+tools/corner.py from each run's ac_out.txt: 153.4, 123.9 and 193.3 Hz)
 and the 30 mismatch samples at tt; source: extracted core, ac bench of the
 signoff run.
 
@@ -116,29 +119,35 @@ corner; source: model, the model bench of the signoff run.
 Fitted from short runs of the extracted core and the blocks at that corner, then the
 model run in the same fixture (model_corner and model_ecg are the rows above).
 gp_ns and rf_kohm are printed as fitted; the model takes gp at 0 where the fit is
-negative. noise_uv is the transistors' OUT noise from 0.5 to 250 Hz, model_noise_uv
-the model's with the fitted noise currents.
+negative. offset_mv is OUT over IN, drv_offset_mv the output driver's share of it
+(OUT over the output pole's node PO). noise_uv is the transistors' OUT noise from 0.5
+to 250 Hz, drv_noise_uv the output driver's devices' share of it, model_noise_uv the
+model's with the fitted noise currents and the driver's fitted noise voltage.
 
 | parameter | unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| ceq_nf | nF | 2.02 | 2.24 | 1.799 |
-| gp_ns | nS | 0.1766 | 0.1794 | -4.799 |
-| rf_kohm | kOhm | 11.81 | 23.01 | 2.043 |
+| ceq_nf | nF | 2.019 | 2.239 | 1.798 |
+| gp_ns | nS | 0.2805 | 0.2005 | 0.3327 |
+| rf_kohm | kOhm | 13.79 | 25.42 | 4.917 |
 | rs_kohm | kOhm | 487.5 | 533.9 | 442.3 |
 | ro_mohm | MOhm | 1.499 | 1.993 | 1.017 |
 | co_pf | pF | 50.07 | 55.05 | 45.09 |
-| offset_mv | mV | -0.1197 | -0.07655 | -0.1975 |
-| idd_ua | uA | 21.2 | 21.16 | 21.24 |
+| offset_mv | mV | 0.1877 | 0.2091 | 0.1479 |
+| drv_offset_mv | mV | 0.3076 | 0.298 | 0.3441 |
+| idd_ua | uA | 30.56 | 30.49 | 30.65 |
 | vib_v | V | 0.6577 | 0.727 | 0.5708 |
 | rib_kohm | kOhm | 117 | 114.5 | 123.4 |
-| inw_fa | fA/rtHz | 1169 | 1010 | 1461 |
-| infl_fa | fA/rtHz at 1 Hz | 317.2 | 0 | 940.9 |
-| t_corner_hz | Hz | 153.8 | 124.2 | 194.4 |
-| m_corner_hz | Hz | 153.8 | 124.2 | 194.4 |
-| corner_err_pct | % | -0.006261 | -0.006047 | -0.006043 |
-| ecg_err_pct | % | 0.5113 | 0.5749 | 0.4289 |
-| noise_uv | uV | 7.636 | 6.985 | 8.989 |
-| model_noise_uv | uV | 7.666 | 6.989 | 9.025 |
+| inw_fa | fA/rtHz | 1173 | 1013 | 1474 |
+| infl_fa | fA/rtHz at 1 Hz | 0 | 0 | 751.3 |
+| vnw_nv | nV/rtHz | 28.21 | 26.24 | 31.61 |
+| vnfl_nv | nV/rtHz at 1 Hz | 581.7 | 569.4 | 609.8 |
+| t_corner_hz | Hz | 153.4 | 123.9 | 193.3 |
+| m_corner_hz | Hz | 153.4 | 124 | 193.4 |
+| corner_err_pct | % | 0.0406 | 0.05635 | 0.02316 |
+| ecg_err_pct | % | 0.4112 | 0.4397 | 0.3371 |
+| drv_noise_uv | uV | 1.532 | 1.492 | 1.619 |
+| noise_uv | uV | 7.793 | 7.144 | 9.176 |
+| model_noise_uv | uV | 7.82 | 7.157 | 9.203 |
 
 ## Supply rejection (psrr bench, extracted core, `signoff sim` by make datasheet)
 
@@ -147,24 +156,24 @@ row holds it.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| psrr_50hz_db | -59.13 | -58.45 | -59.76 |
-| psrr_1khz_db | -47.1 | -47.55 | -46.29 |
-| psrr_100khz_db | -33.04 | -36.22 | -28.52 |
-| psrr_worst_db | -31.97 | -35.57 | -26.76 |
-| psrr_worst_hz | 5.012e+04 | 4.467e+04 | 5.623e+04 |
+| psrr_50hz_db | -58.25 | -57.6 | -59.05 |
+| psrr_1khz_db | -44.81 | -44.9 | -44.5 |
+| psrr_100khz_db | -24.55 | -23.49 | -26.64 |
+| psrr_worst_db | -0.3781 | -0.9091 | 0.2205 |
+| psrr_worst_hz | 1e+06 | 1.122e+06 | 1e+06 |
 
 Ground ripple (VSS against VREF) is the project row `ripple` above.
 
 ## Area and current
 
-- Core area: 203249 um² (kuscap_core.area_um2, signoff run of kuscap_core.toml, from
-  the drawn layout); its extracted wiring capacitance 10976 fF. The blocks outside
+- Core area: 235804 um² (kuscap_core.area_um2, signoff run of kuscap_core.toml, from
+  the drawn layout); its extracted wiring capacitance 11827 fF. The blocks outside
   the core (buffer, bias, Rs, output pole with its 50 pF) are not drawn yet.
-- Supply current at tt: 22.2 uA, the bench's 1 uA bias included (supply row).
+- Supply current at tt: 31.56 uA, the bench's 1 uA bias included (supply row).
 
 ## Mismatch, crossings and review runs
 
-- Offset over 300 samples (DR6): `make offset300` (build/sweeps/offset300_samples.txt, extracted core): of 300 samples at tt, 300 solved their operating point: mean -0.123 mV, sigma 0.143 mV, mean ± 3 sigma -0.55 to 0.31 mV (limit ±20 mV); none fell back to ngspice's transient operating point (design note 30).
+- Offset over 300 samples (DR6): Not in this build: `make offset300` was not run here; the README's review table gives its last result.
 - The crossings (`make crossings`) and the design-review runs (`make design`) are
   recorded in the README with the netlist each ran on.
 

@@ -710,6 +710,13 @@ Figures:
   ms late; ports 41.8 mV); THD -74.1 dB at fast_hot (was -60.6); otra_pm 80.0,
   port_p_pm 64.1, port_n_pm 54.3, buffer_pm 72.3 deg and ripple 42.7 dB at
   slow_cold, those with no guesses.
+- ac bench (.ci/run, extracted core): Ceq at 1 Hz 2.016, 2.236 and 1.823 nF and the
+  parallel loss gp at 1 Hz +0.28, +0.20 and +0.33 nS at tt, slow_cold and fast_hot,
+  against 1.38 nF and -4.8 nS at fast_hot before: P's pseudo-resistor made P's port
+  resistive below about 1 Hz while N integrated; now both ports carry the same path,
+  so their transimpedances stay equal and Ceq holds down to 0.5 Hz (1.840 nF there at
+  fast_hot). THD at fast_hot -74.4 dB (thd row), the guide's nonlinear current
+  cancelling between the ports.
 - The transient benches solve the operating point first and set their transient
   options (reltol, abstol, gear) after it, so the transient starts from that solution.
 - The fixtures keep their guesses and `.options itl1 gminfactor noopiter`
