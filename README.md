@@ -266,29 +266,29 @@ schematic's network and the extracted core, DR6 and DR7 the extracted core.
 | DR2 | port voltage noise missing from the budget | `make dr2` (benches/noise.sp on the schematic core, plain ngspice, no guesses or solver options): each port's share of the output noise, its amplifier (MT, M1 to M4) with its DC path (MRA to MRD, MQN, MQP): 1.11 uV (P), 0.76 uV (N) at slow_cold, 1.10 and 0.83 uV at tt; the shared gate generator ML* 34 pV (slow_cold) and 32 pV (tt); all three together 1.35 uV at slow_cold, 1.38 uV at tt (in-band output noise 7.13 and 7.78 uV) | closed (goal 2 uV at slow_cold; 2.54 uV from P before note 28) |
 | DR3 | the loop flat at high frequency | otra_loop, buffer_loop and the port loop benches (whole chain); `make dr3` (schematic core at tt, the chain of benches/fixture.spice, no guesses): 10 mV step, overshoot 0 % at OUT and 0.01 % at O, no crossing of O's ±0.1 mV band (no ringing); Re Y(CX) | open after three recorded attempts (note 29): Re Y(CX) reaches −8.49 uS near 562 kHz (goal ≥ 0 from 1 Hz to 10 MHz; Ceq 2.01 nF at 1 Hz); it does not reach OUT (stopband row met); margins met at every corner |
 | DR4 | one lumped R2 hides the line | `make dr4`: I(N)/V(O)·R2 up to 200 Hz within −0.22 % and −0.01 deg on the schematic's kuscap_net (at 2 kHz +1.12 %, +7.29 deg); on the extracted core (every other port held) ngspice's defaults find no operating point since the ports' bias-set DC path (dynamic gmin, true gmin and source stepping fail, then the transient operating point), so the run fails and gives no figure | closed at tt on the schematic (goal ±1 %, ±1 deg); open on the extracted core: its deck finds no operating point without solver options |
-| DR5 | the buffer's load is not 5 pF | buffer_loop with the whole network: 68.6 deg worst (fast_hot, extracted core) | closed: no guard well; the buffer drives REF and the output pole |
+| DR5 | the buffer's load is not 5 pF | buffer_loop with the whole network, REF's buffer and OUT's driver: 64.0 deg worst (fast_hot, the driver's loop, extracted core, .ci/run 2026-12-26) | closed: no guard well; the buffer drives REF and the output pole, the driver OUT |
 | DR6 | 30 samples misread the offset | `make offset300`: 300 samples at tt, extracted core | last run before the ports' DC path of note 34: every sample's operating point solved (gmin stepping first, note 30); mean −0.123 mV, σ 0.143 mV, mean ± 3σ −0.55 to +0.31 mV against ±20 mV; the sign-off row's 30 samples then gave σ 0.121 mV, 0.85 times the 300-sample σ, inside the restated test's 0.74 to 1.26 (review R10). Open until rerun on this circuit, listed |
-| DR7 | noise hot with bcs passives | project row noise_hot: 8.99 uV at fast_hot (extracted core) | closed (10 uV limit) |
-| DR8 | R1 = 2 MOhm not taken | noise and attenuation rows together: 7.64 uV, 27.5 dB at tt with R1 = 1.5 MOhm (extracted core) | closed |
+| DR7 | noise hot with bcs passives | project row noise_hot: 9.18 uV at fast_hot (extracted core, .ci/run 2026-12-26) | closed (10 uV limit) |
+| DR8 | R1 = 2 MOhm not taken | noise and attenuation rows together: 7.79 uV, 27.2 dB at tt with R1 = 1.5 MOhm (extracted core, .ci/run 2026-12-26) | closed |
 | DR9 | abstol too coarse for nA ports | thd and offset run at abstol 1e-15 (set after op); `make dr9` (schematic core at tt, no guesses): 1e-15 against 1e-16 | closed: thd differs 0.079 % (−95.140 against −95.066 dB), offset 0.008 % (0.1847 mV both) |
 
 The review of the first landing (R1 to R6, issue 6):
 
 | ID | finding | bench, row or run | status |
 |---|---|---|---|
-| R1 | the stop band comes back above 3 kHz | row stopband (ac.stop_db, 2 kHz to 10 MHz) | closed: output pole kuscap_out, 24.3 dB worst (fast_hot), note 13 |
+| R1 | the stop band comes back above 3 kHz | row stopband (ac.stop_db, 2 kHz to 10 MHz) | closed: output pole kuscap_out, 24.2 dB worst (fast_hot, .ci/run 2026-12-26), note 13 |
 | R2 | wideband noise 216 uV | stretch row noise_wideband | met at 18.1 and 15.3 uV with the output pole alone; missed again since the output driver (R8): 78.5 uV tt, 73.6 uV slow_cold (notes 32, 32a), listed |
-| R3 | THD 30 dB worse hot | row thd at fast_hot; `make thd_hot` (30 samples at fast_hot) not rerun since note 34 | P's pseudo-resistor (note 16); with the same DC path on both ports (note 34) its current cancels: −74.1 dB at fast_hot (signoff sim, extracted core, before the fixtures' guesses came back) against −60.6 dB |
-| R4 | a large step starves the gain stage | step bench, row step_tail | closed by the ports' DC path (note 34): 200.7 mV at slow_cold (was 8.9 mV) |
+| R3 | THD 30 dB worse hot | row thd at fast_hot; `make thd_hot` (30 samples at fast_hot) not rerun since note 34 | P's pseudo-resistor (note 16); with the same DC path on both ports (note 34) its current cancels: −74.4 dB at fast_hot (thd row, .ci/run 2026-12-26) against −60.6 dB |
+| R4 | a large step starves the gain stage | step bench, row step_tail | closed by the ports' DC path (note 34): 200.8 mV at slow_cold (was 8.9 mV; .ci/run 2026-12-26) |
 | R5 | benches start in a state the chip does not reach | startup row startup_ports; the step bench runs from the operating point and from the ramped state | closed (note 34): the ports' outputs within 100 mV of their inputs at every corner, after both ramps |
-| R6 | ground ripple through the R2 line's body | ripple bench, row ripple | closed: CD and CO returned (note 15), 45.1 dB worst |
-| case 3 (issue 4) | port amplifiers' own loops | port_p_loop and port_n_loop benches, rows port_p_pm, port_n_pm | closed: 63.7 and 52.0 deg worst; a kick test in place of the Nyquist count (note 18) |
+| R6 | ground ripple through the R2 line's body | ripple bench, row ripple | closed: CD and CO returned (note 15), 42.7 dB worst (slow_cold, .ci/run 2026-12-26) |
+| case 3 (issue 4) | port amplifiers' own loops | port_p_loop and port_n_loop benches, rows port_p_pm, port_n_pm | closed: 63.2 and 51.4 deg worst (fast_hot, .ci/run 2026-12-26); a kick test in place of the Nyquist count (note 18) |
 
 The review of the third landing (R7 to R15):
 
 | ID | finding | bench, row or run | status |
 |---|---|---|---|
-| R7 | the ports' DC set by leakage | rows step_tail, startup_ports, op_default; thd at fast_hot; ac prints ceq_0p5hz_nf, ceq_1hz_nf, gp_1hz_ns | a designed DC path on both ports (note 34): step_tail and startup_ports met, THD −74.1 dB at fast_hot; the operating point solves with ngspice's defaults at the three corners, but op_default misses (the ramped state 4 to 97 mV off), listed after three attempts |
+| R7 | the ports' DC set by leakage | rows step_tail, startup_ports, op_default; thd at fast_hot; ac prints ceq_0p5hz_nf, ceq_1hz_nf, gp_1hz_ns | a designed DC path on both ports (note 34): step_tail and startup_ports met, THD −74.4 dB at fast_hot, Ceq 1.82 nF and gp +0.33 nS at 1 Hz at fast_hot (was 1.38 nF, −4.8 nS); the operating point solves with ngspice's defaults at the three corners, but op_default misses (the worse ramp 53 to 97 mV off, .ci/run 2026-12-26), listed after three attempts |
 | R8 | OUT cannot drive a switched sampler | sampler bench, row sampler | closed: output driver kuscap_drv (note 32); its cost, the wideband noise, listed (R2) |
 | R9 | benches run only on the extracted core | `signoff sim ... --schematic` | open: the fixtures keep guesses that name the extracted nets (note 34); listed |
 | R10 | DR6's second test ill-posed | offset300 against the 30 samples | restated test met on the last 300-sample run (0.85 times), which predates note 34; listed until rerun |
