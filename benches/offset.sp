@@ -3,8 +3,9 @@
 .include benches/chain.spice
 vdd vdd 0 {vdd}
 vsrc src 0 dc {vdd/2}
-* the operating point with ngspice's defaults (as a user's deck finds it); the transient
-* options after it, so the transient starts from that solution
+* the operating point first (with the guesses and options of benches/guesses.spice, which
+* benches/chain.spice adds); the transient options after it, so the transient starts from
+* that solution
 .control
 set num_threads=1
 op

@@ -33,8 +33,9 @@ vtrk trk 0 pulse(0 {vdd} 0.2m 5n 5n 2u 1m)
 vtrkb trkb 0 pulse({vdd} 0 0.2m 5n 5n 2u 1m)
 vrst rst 0 pulse({vdd} 0 0.012m 5n 5n 0.983m 1m)
 * the figure resolves 0.5 mV of 2 V
-* the operating point with ngspice's defaults (as a user's deck finds it); the transient
-* options after it, so the transient starts from that solution
+* the operating point first (with the guesses and options of benches/guesses.spice, which
+* benches/chain.spice adds); the transient options after it, so the transient starts from
+* that solution
 .control
 set num_threads=1
 op

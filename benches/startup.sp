@@ -24,8 +24,9 @@
 vdd vdd 0 dc {vdd} pwl(0 {vdd} 100u {vdd})
 * the ECG source's mid-supply DC follows the supply like VREF
 esrc src 0 vdd 0 0.5
-* the operating point with ngspice's defaults (as a user's deck finds it); the transient
-* options after it, so the transients start from that solution
+* the operating point first (with the guesses and options of benches/guesses.spice, which
+* benches/chain.spice adds); the transient options after it, so the transients start from
+* that solution
 .control
 set num_threads=1
 op

@@ -8,8 +8,8 @@
 .include benches/chain.spice
 vdd vdd 0 {vdd}
 vsrc src 0 dc {vdd/2} sin({vdd/2} 0.25 50 0 0 0)
-* the operating point with ngspice's defaults (as a user's deck finds it); then, for the
-* transient, which starts from that solution, abstol 1e-15: port currents are nA, resolve
+* the operating point first (with the guesses and options of benches/guesses.spice, which
+* benches/chain.spice adds); then, for the transient, which starts from that solution, abstol 1e-15: port currents are nA, resolve
 * them (design review DR9)
 .control
 set num_threads=1
