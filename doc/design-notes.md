@@ -765,3 +765,23 @@ whose deck holds every port of the drawn core with a source, finds no operating 
 with the defaults (it did with `itl1=5000 gminfactor=2`, a diagnostic not kept): listed;
 and dr3's step deck, with `reltol=1e-4` set after the operating point, lost the
 transient's own operating point, so it sets `abstol=1e-15` after it, as the step bench.
+
+## 35. A common-mode servo of the ports for op_default (attempt 4, not kept)
+
+What failed: op_default (the operating point with ngspice's defaults against the state
+100 ms after a supply ramp, at most 5 mV) stays at 91.8 / 53.2 / 97.2 mV; three
+attempts on the bias-set element (note 34) did not move it.
+Why: the offset a ramp leaves is common-mode charge on CFP and CFN (VP and VN off by the
+same amount, CX and O within 0.05 mV). The ports' common mode swings with the signal
+(VP = REF - Q/CF, about 0.25 V at 50 Hz), so any path that removes it must have its
+corner well under the band, and then it cannot clear a start-up offset within 100 ms
+unless it is switched: fast at start-up, off after.
+Tried (doc/attempts/opdefault_4_cm_servo.md, schematic, plain ngspice): a servo that
+senses VP + VN against P + N and feeds equal currents into P and N. Always on (37 pA
+copies) it meets the row at the three corners (0.61 / 0.23 / 1.66 mV) but puts its
+corner near 8 Hz and takes noise_hot to 10.21 uV; boosted only at start-up by a node
+coupled up from VDD, it meets the row at a corner where the operating point solves
+(1.87 mV at ff 70 C), but ngspice's defaults then failed at tt and ss 0 C, and the
+variants tried moved that outcome between corners and decks with no design reason.
+Fix: none kept; the circuit is that of note 34 and op_default stays listed with four
+attempts (out_of_reach in signoff/kuscap.toml).
