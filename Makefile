@@ -3,6 +3,7 @@
 #   make sim       the main job: the whole chain at tt, its table of figures
 #   make test      what CI runs: unit tests, then signoff run on each configuration
 #   make design    the design runs of the review's findings (DR1..DR9)
+#   make prelayout outside CI: every bench on the schematic core (the README's pre-layout column)
 #   make sweeps    outside CI: the crossings, the 300-sample offset (DR6) and THD
 #                  under mismatch at fast_hot; tables in build/sweeps/
 #   make layout    the core's Magic layout to build/layout/ (layout/layout.mk),
@@ -20,7 +21,7 @@ PYTHON ?= python3
 NGSPICE := ngspice -b
 
 .PHONY: all netlist sim test unit signoff design dr1 dr2 dr3 dr4 dr9 \
-        layout drc lvs model datasheet sweeps crossings offset300 thd_hot clean
+        layout drc lvs model datasheet sweeps crossings offset300 thd_hot prelayout clean
 
 all: netlist
 
@@ -40,6 +41,11 @@ build/xschem/%.spice: cells/%.sch
 
 sim: netlist layout model
 	tools/sim_tt.sh
+
+# every bench on the schematic core at every corner (review R9), outside CI: the
+# README's pre-layout column comes from its build/prelayout/worst.csv
+prelayout: netlist layout model
+	tools/prelayout.sh
 
 test: unit signoff
 

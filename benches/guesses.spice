@@ -1,8 +1,10 @@
 * Kuscap bench guesses: the operating-point guesses and options for the whole chain
-* with the extracted core, included by benches/chain.spice and by decks that build their
-* own fixture around kuscap (benches/psrr.sp, tools/model_bench.py).
-* starting guess for the operating point (net names of the extracted core: Magic
-* flattens xotra/x1 into xotra_x1): the working state has every signal node
+* with its core (extracted, or its flat schematic reference), included by
+* benches/chain.spice and by decks that build their own fixture around kuscap
+* (benches/psrr.sp, tools/model_bench.py).
+* starting guess for the operating point (the core's inner nets as Magic names them,
+* xotra_x1 for xotra's x1; the schematic reference is written flat with the same names
+* by layout/flat_ref.py, so the guesses hold on both views): the working state has every signal node
 * near mid-supply, and the OTRA gain stage's gates sit a PMOS VSG below VDD;
 * without these guesses Newton fails and ngspice's fallback leaves a wrong state (design
 * note 5); with the ports' bias-set DC path (note 34) the chain solves without them at the

@@ -26,14 +26,18 @@ build/layout/kuscap_core.gds: $(LAYOUT_TCL) layout/gds_fix.py
 drc: layout
 	signoff run signoff/kuscap_core.toml --only drc
 
-# The reference: spice/kuscap.spice's kuscap_core over its leaves' netlists. The leaves
-# carry no wire loads since the core was drawn; a cparasitic line, should one come
-# back, is left out (the drawn wires stand for it in the extraction).
-build/layout/kuscap_core_ref.spice: spice/kuscap.spice build/xschem/kuscap_otra.spice build/xschem/kuscap_net.spice
+# The reference: spice/kuscap.spice's kuscap_core over its leaves' netlists, written flat
+# by layout/flat_ref.py with the inner nets named as Magic names them in the extracted
+# core (xotra_csg), so that the benches' probes and guesses find the same nets on the
+# schematic and on the layout (review R9). The leaves carry no wire loads since the
+# core was drawn; a cparasitic line, should one come back, is left out (the drawn wires
+# stand for it in the extraction).
+build/layout/kuscap_core_ref.spice: spice/kuscap.spice build/xschem/kuscap_otra.spice build/xschem/kuscap_net.spice layout/flat_ref.py
 	@mkdir -p build/layout
-	{ sed -n '/^\.subckt kuscap_core /,/^\.ends/p' spice/kuscap.spice; \
-	  grep -hv cparasitic build/xschem/kuscap_otra.spice build/xschem/kuscap_net.spice; } > $@
-	@grep -q "^xotra" $@ || { echo "lvs: no kuscap_core in spice/kuscap.spice"; exit 1; }
+	sed -n '/^\.subckt kuscap_core /,/^\.ends/p' spice/kuscap.spice > build/layout/kuscap_core_top.spice
+	$(KLAYOUT_PY) layout/flat_ref.py build/layout/kuscap_core_top.spice \
+	  build/xschem/kuscap_otra.spice build/xschem/kuscap_net.spice > $@.tmp
+	mv $@.tmp $@
 
 # LVS alone: signoff's extraction and match (writes build/extracted/kuscap_core.spice)
 lvs: layout
