@@ -3,7 +3,8 @@
 # schematic core (`signoff sim signoff/kuscap.toml BENCH --schematic`, every corner
 # and mismatch sample of its rows), four benches at a time. Writes each bench's
 # table to build/prelayout/BENCH.md and all rows' worst figures to
-# build/prelayout/worst.csv (row, worst corner, value, unit), from which the README's
+# build/prelayout/worst.csv (row, worst corner, value, unit, and signoff's note of the
+# spread over corners or samples), from which the README's
 # pre-layout column is written by hand. Outside CI (make prelayout). Exits non-zero
 # when a bench did not run or a row got no value; a missed row is printed, not a
 # failed run.
@@ -16,7 +17,7 @@ rm -f $out/*
 printf '%s\n' $benches | xargs -P 4 -I{} sh -c \
   'signoff sim signoff/kuscap.toml {} --schematic > build/prelayout/{}.log 2>&1; echo $? > build/prelayout/{}.rc'
 bad=0
-echo "row,where,value,unit" > $out/worst.csv
+echo "row,where,value,unit,spread" > $out/worst.csv
 for b in $benches; do
   rc=$(cat $out/$b.rc 2>/dev/null || echo 99)
   d=build/signoff/kuscap.sim.$b/spec
@@ -28,7 +29,7 @@ for b in $benches; do
     bad=1
   fi
   # the worst figure of each row, as signoff states it on its row line
-  sed -n 's/^row \([^,]*\), \(met\|missed\) on the schematic: \([^ ]*\) \([^ ]*\) .* at \([a-z_]*\)$/\1,\5,\3,\4/p' \
+  sed -nE 's/^row ([^,]*), (met|missed) on the schematic: ([^ ]*) ([^ ]*) .* at ([a-z0-9_]*)(; (.*))?$/\1,\5,\3,\4,\7/p' \
     $out/$b.log >> $out/worst.csv
 done
 cat $out/worst.csv
