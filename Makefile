@@ -57,6 +57,7 @@ unit:
 # are included by them, not run alone); then the list of what is still open.
 # Both configurations need the drawn core and its LVS reference (make layout).
 signoff: netlist layout model
+	@$(PYTHON) -c 'import numpy' 2>/dev/null || $(PYTHON) -m pip install -q numpy
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done

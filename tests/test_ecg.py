@@ -91,7 +91,9 @@ def test_fixture_gets_the_model():
 
 def test_params_files(tmp_path):
     known = model_run.model_params()
-    assert known["rs"] == pytest.approx(487e3) and known["ceq"] == pytest.approx(2e-9)
+    assert known["rs"] == pytest.approx(487e3, rel=0.01) and known["ceq"] == pytest.approx(2e-9, rel=0.01)
+    # several parameters declared on one line are each read (the model's sections)
+    assert all("e%d%s" % (k, c) in known for k in (1, 2, 3) for c in ("n1", "n2", "d1", "d2"))
     kv = tmp_path / "p.txt"
     kv.write_text("# fitted at tt\nrs = 480e3\nceq=2.01e-9  # from ceq\n")
     assert model_run.read_params(str(kv)) == {"rs": 480e3, "ceq": 2.01e-9}

@@ -281,13 +281,17 @@ def main():
                     "gives its last result.")
     verdict = report.get("verdict")
     mp = ["| parameter | unit | " + " | ".join(CORNERS) + " |", "|---|---|---|---|---|"]
-    for k, u in [("ceq_nf", "nF"), ("gp_ns", "nS"), ("rf_kohm", "kOhm"), ("rs_kohm", "kOhm"),
-                 ("ro_mohm", "MOhm"), ("co_pf", "pF"), ("offset_mv", "mV"),
+    for k, u in [("ceq_nf", "nF"), ("gp_ns", "nS"), ("rf_kohm", "kOhm"), ("r1_mohm", "MOhm"),
+                 ("fade_khz", "kHz"), ("fade_q", ""), ("cpar_pf", "pF"), ("rs_kohm", "kOhm"),
+                 ("cbs_pf", "pF"), ("ro_mohm", "MOhm"), ("co_pf", "pF"), ("cdi_pf", "pF"),
+                 ("offset_mv", "mV"),
                  ("drv_offset_mv", "mV"), ("idd_ua", "uA"),
                  ("vib_v", "V"), ("rib_kohm", "kOhm"), ("inw_fa", "fA/rtHz"),
                  ("infl_fa", "fA/rtHz at 1 Hz"), ("vnw_nv", "nV/rtHz"),
                  ("vnfl_nv", "nV/rtHz at 1 Hz"), ("t_corner_hz", "Hz"), ("m_corner_hz", "Hz"),
-                 ("corner_err_pct", "%"), ("ecg_err_pct", "%"), ("drv_noise_uv", "uV"),
+                 ("corner_err_pct", "%"), ("ecg_err_pct", "%"), ("model_ac_db", "dB"),
+                 ("model_ac_hz", "Hz"), ("model_phase_deg", "deg"),
+                 ("ecg_vs_transistors_pct", "%"), ("drv_noise_uv", "uV"),
                  ("noise_uv", "uV"), ("model_noise_uv", "uV")]:
         mp.append("| %s | %s | %s |" % (k, u, " | ".join(fmt(model[c].get(k)) for c in CORNERS)))
     ps = ["| figure | " + " | ".join(CORNERS) + " |", "|---|---|---|---|"]
@@ -397,10 +401,16 @@ corner; source: model, the model bench of the signoff run.
 
 ### The model's parameters at each corner (model bench, tools/model_bench.py)
 
-Fitted from short runs of the extracted core and the blocks at that corner, then the
-model run in the same fixture (model_corner and model_ecg are the rows above).
-gp_ns and rf_kohm are printed as fitted; the model takes gp at 0 where the fit is
-negative. offset_mv is OUT over IN, drv_offset_mv the output driver's share of it
+Fitted from short runs of the extracted core and the blocks at that corner (none from
+OUT's response or the chain's corner), then the model run in the same fixture
+(model_corner, model_ecg and model_ac are the rows above; design note 36). gp_ns is
+carried with its sign; rf_kohm is the emulated capacitor's series resistance and
+fade_khz, fade_q its fade's pole pair, both from the fitted sections of model/kuscap.va;
+r1_mohm is the R1 path that the emulated capacitor tends to above the fade. model_ac_db
+is the largest gap between the model's and the transistors' response from 0.5 Hz to
+1 MHz (at model_ac_hz), model_phase_deg the largest phase gap there, and
+ecg_vs_transistors_pct the ECG record through the model against the same record through
+the transistors' own .ac. offset_mv is OUT over IN, drv_offset_mv the output driver's share of it
 (OUT over the output pole's node PO). noise_uv is the transistors' OUT noise from 0.5
 to 250 Hz, drv_noise_uv the output driver's devices' share of it, model_noise_uv the
 model's with the fitted noise currents and the driver's fitted noise voltage.

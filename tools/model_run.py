@@ -76,14 +76,17 @@ class RunError(Exception):
 
 
 def model_params(va=VA):
-    """The parameters declared in the Verilog-A file, in order: {name: default}."""
-    pat = re.compile(r"^\s*parameter\s+real\s+(\w+)\s*=\s*([-+0-9.eE]+)")
+    """The parameters declared in the Verilog-A file, in order: {name: default}
+    (one declaration a line, of one parameter or of several separated by commas)."""
+    decl = re.compile(r"^\s*parameter\s+real\s+(.*);")
+    pat = re.compile(r"(\w+)\s*=\s*([-+0-9.eE]+)")
     out = {}
     with open(va) as f:
         for line in f:
-            m = pat.match(line)
+            m = decl.match(line)
             if m:
-                out[m.group(1)] = float(m.group(2))
+                for name, value in pat.findall(m.group(1)):
+                    out[name] = float(value)
     if not out:
         raise RunError("no parameters found in %s" % va)
     return out

@@ -785,3 +785,62 @@ coupled up from VDD, it meets the row at a corner where the operating point solv
 variants tried moved that outcome between corners and decks with no design reason.
 Fix: none kept; the circuit is that of note 34 and op_default stays listed with four
 attempts (out_of_reach in signoff/kuscap.toml).
+
+## 36. The model could not fail its corner row and missed the stop band (review R11)
+
+What failed: the model bench fitted ceq from Y(CX) at the transistors' own -3 dB corner
+and then compared the model's corner with that corner (model_corner 0.041, 0.056,
+0.023 %: by construction), and model_ecg compared the model with an ideal filter at the
+model's own corner. Against the transistors' own .ac the model missed the stop band:
+re-measured on the current circuit (the landed bench by `signoff sim signoff/kuscap.toml
+model` at each corner, its model's .ac against a 0.5 Hz to 10 MHz .ac of its
+transistors.sp run by hand), the largest gap from 0.5 Hz to 1 MHz was 25.5, 20.1 and
+34.8 dB near 50 to 60 kHz (tt, slow_cold, fast_hot), the phase up to 179 deg apart; at
+20 kHz the model read -50.5, -49.7 and -52.1 dB against -29.5, -32.1 and -27.1 dB.
+Why: the model's CX was ceq behind rf, a resistor of about 14 kOhm above 5 kHz, so CX
+fell to rf/(rs + rf); the transistors' CX passes the emulated capacitor's series
+resonance (3.5 to 4.5 kHz, the OTRA loop's crossing), is inductive above it and rises
+to -5.5 dB near 50 kHz, where R1 carries (V(CX) - V(O))/R1 with O swinging several
+times CX and then quiet (R1's feed-through; O's resonance near 400 kHz is DR3's negative
+Re Y, note 29), and above 300 kHz 8.9 pF at CX (the buffer's input; the model had 50 fF)
+takes it. The model also had no buffer or driver bandwidth (-1.8 and -3.6 dB at 1 MHz
+at tt), no body capacitance on Rs (0.7 dB and 24 deg at 1 MHz) and its output pole
+missed the driver's input, 2.8 pF on PO (0.5 dB above 10 kHz).
+Tried (model bench's records, fits by hand in Python): the emulated capacitor as rf with
+an inductance and a resistance across it (four parameters by least squares) left 2.5 to
+3.5 dB at CX near 150 to 500 kHz; the buffer and the driver as plain second-order
+sections left 0.5 to 1.5 dB. In the bench: an unconstrained rational fit put a pole of
+the driver's response in the right half plane at slow_cold (+31 MHz), and sections whose
+outputs held a derivative of a state stopped the ECG transient at fast_hot (timestep too
+small at 1 us).
+Fix (model/kuscap.va, tools/model_bench.py): nothing is fitted to OUT over the source or
+at the corner. ceq is Y(CX) at 10 Hz, gp Re Y(CX) at 1 Hz carried with its sign (+0.28,
++0.20, +0.33 nS; the model no longer floors it), cpar what is left at CX at 3 MHz, rs and
+its body capacitance from the kuscap_rs cell alone (rsalone.sp), ro and co from the
+kuscap_out cell alone and the driver's input capacitance from V(REF)/V(PO) at 20 kHz.
+The emulated capacitor is I = s ceq E(s) V(CX), E five zeros and six poles fitted to
+1 - V(O)/V(CX) and Y(CX) from 1 kHz to 3 MHz with s ceq E(s) tending to 1/r1 (R1's
+feed-through, r1 from 100 Hz: 1.49, 1.99, 1.01 MOhm); its lowest pole pair is the fade,
+3.82, 3.51 and 4.51 kHz with Q 1.25, 0.86 and 2.09. The buffer's and the driver's
+closed-loop responses are two zeros and three poles each, from V(REF)/V(CX) and
+V(OUT)/V(PO) from 10 kHz to 3 MHz. The fits hold the denominator as stable factors
+(the bench fails if a pole is not in the left half plane) and the sections' outputs are
+algebraic in their states and input. The new project row model_ac holds the model's OUT
+over the source against the transistors' from 0.5 Hz to 1 MHz at 2 dB.
+Figures (`signoff sim signoff/kuscap.toml model --corner C`, one corner at a time, tt,
+slow_cold, fast_hot): model_ac_db 0.93, 0.97 and 1.01 dB (at 832 kHz, 832 kHz and
+2.5 kHz), model_phase_deg 4.1, 3.5 and 6.2 deg; model_corner -0.87, -0.48 and -1.16 %
+(now a prediction: near the corner the model's capacitance is 0.1 to 0.3 % below the
+transistors', whose Ceq rises from 10 Hz, and its series resistance, E's first-order term
+set by the fit above 1 kHz, reads 19.5 kOhm at tt where the transistors show 14 kOhm);
+model_ecg 0.34, 0.41 and 0.25 %; ecg_vs_transistors_pct, the ECG record through the model
+against the same record through the transistors' own .ac (spectrum times H), 0.046,
+0.039 and 0.040 %. That last figure is set in the ECG's band, below about 150 Hz: the
+old model, fitted at the corner, reads 0.029, 0.044 and 0.022 % on it (by hand from the
+landed bench's records), the ideal filter at the model's corner 0.35, 0.42 and 0.25 %, and
+the method's own floor (the model's transient against its own .ac the same way) 0.015 %.
+model_noise_uv 7.82, 7.16, 9.20 against the transistors' 7.79, 7.14, 9.18 uV.
+Cost: 14 internal nodes in the model; the bench takes about 30 s a corner (23 s before)
+and needs numpy (.ci/run installs it). Not run: `signoff run` whole, the clean-clone
+.ci/run, `make datasheet` (doc/datasheet.md still holds the old model's parameters) and
+the planted faults on the new bench.
