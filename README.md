@@ -282,7 +282,7 @@ schematic's network and the extracted core, DR6 and DR7 the extracted core.
 | DR3 | the loop flat at high frequency | otra_loop, buffer_loop and the port loop benches (whole chain); `make dr3` (schematic core at tt, the chain of benches/fixture.spice, no guesses): 10 mV step, overshoot 0 % at OUT and 0.01 % at O, no crossing of O's ±0.1 mV band (no ringing); Re Y(CX) | open after three recorded attempts (note 29): Re Y(CX) reaches −8.49 uS near 562 kHz (goal ≥ 0 from 1 Hz to 10 MHz; Ceq 2.01 nF at 1 Hz); it does not reach OUT (stopband row met); margins met at every corner |
 | DR4 | one lumped R2 hides the line | `make dr4`: I(N)/V(O)·R2 up to 200 Hz within −0.22 % and −0.01 deg on the schematic's kuscap_net (at 2 kHz +1.12 %, +7.29 deg); on the extracted core (every other port held) ngspice's defaults find no operating point since the ports' bias-set DC path (dynamic gmin, true gmin and source stepping fail, then the transient operating point), so the run fails and gives no figure | closed at tt on the schematic (goal ±1 %, ±1 deg); open on the extracted core: its deck finds no operating point without solver options |
 | DR5 | the buffer's load is not 5 pF | buffer_loop with the whole network, REF's buffer and OUT's driver: 64.0 deg worst (fast_hot, the driver's loop, extracted core, .ci/run 2026-12-26) | closed: no guard well; the buffer drives REF and the output pole, the driver OUT |
-| DR6 | 30 samples misread the offset | `make offset300`: 300 samples at tt, extracted core | last run before the ports' DC path of note 34: every sample's operating point solved (gmin stepping first, note 30); mean −0.123 mV, σ 0.143 mV, mean ± 3σ −0.55 to +0.31 mV against ±20 mV; the sign-off row's 30 samples then gave σ 0.121 mV, 0.85 times the 300-sample σ, inside the restated test's 0.74 to 1.26 (review R10). Open until rerun on this circuit, listed |
+| DR6 | 30 samples misread the offset | `make offset300`: 300 samples at tt, extracted core (2026-12-26, on the circuit of note 34) | closed on the restated test (review R10): every sample's operating point solved; mean +0.185 mV, σ 0.240 mV, mean ± 3σ −0.53 to +0.90 mV against ±20 mV; the sign-off row's 30 samples (the first 30 of the 300, the same seeds) give σ 0.251 mV, 1.05 times the 300-sample σ, inside 0.74 to 1.26 |
 | DR7 | noise hot with bcs passives | project row noise_hot: 9.18 uV at fast_hot (extracted core, .ci/run 2026-12-26) | closed (10 uV limit) |
 | DR8 | R1 = 2 MOhm not taken | noise and attenuation rows together: 7.79 uV, 27.2 dB at tt with R1 = 1.5 MOhm (extracted core, .ci/run 2026-12-26) | closed |
 | DR9 | abstol too coarse for nA ports | thd and offset run at abstol 1e-15 (set after op); `make dr9` (schematic core at tt, no guesses): 1e-15 against 1e-16 | closed: thd differs 0.079 % (−95.140 against −95.066 dB), offset 0.008 % (0.1847 mV both) |
@@ -306,7 +306,7 @@ The review of the third landing (R7 to R15):
 | R7 | the ports' DC set by leakage | rows step_tail, startup_ports, op_default; thd at fast_hot; ac prints ceq_0p5hz_nf, ceq_1hz_nf, gp_1hz_ns | a designed DC path on both ports (note 34): step_tail and startup_ports met, THD −74.4 dB at fast_hot, Ceq 1.82 nF and gp +0.33 nS at 1 Hz at fast_hot (was 1.38 nF, −4.8 nS); the operating point solves with ngspice's defaults at the three corners, but op_default misses (the worse ramp 53 to 97 mV off, .ci/run 2026-12-26), listed after three attempts |
 | R8 | OUT cannot drive a switched sampler | sampler bench, row sampler | closed: output driver kuscap_drv (note 32); its cost, the wideband noise, listed (R2) |
 | R9 | benches run only on the extracted core | `signoff sim ... --schematic` | open: the fixtures keep guesses that name the extracted nets (note 34); listed |
-| R10 | DR6's second test ill-posed | offset300 against the 30 samples | restated test met on the last 300-sample run (0.85 times), which predates note 34; listed until rerun |
+| R10 | DR6's second test ill-posed | offset300 against the 30 samples | closed: restated test met on the circuit of note 34 (1.05 times; `make offset300`, 2026-12-26) |
 | R11 | the model's corner row cannot fail; no stop band | model bench, rows model_corner and model_ac | fix in (note 36): ceq at 10 Hz, the stop band as fitted poles and zeros; model_ac 0.93 / 0.97 / 1.01 dB from 0.5 Hz to 1 MHz (limit 2 dB), model_corner −0.87 / −0.48 / −1.16 % (`signoff sim` per corner); listed until a clean-clone run carries it |
 | R12 | a late bias never settled at slow_cold | startup bench: two ramps, the bias following VDD and arriving 5 ms late | closed (note 34): startup rows met at every corner with both ramps |
 | R13 | wells on P's DC path, none extracted | the DC path's wells | closed: the guide's wells on VP and VN, the element's on VDD and VSS; no well on P, N or the middle nodes (note 34) |
