@@ -31,6 +31,9 @@ for b in $benches; do
   # the worst figure of each row, as signoff states it on its row line
   sed -nE 's/^row ([^,]*), (met|missed) on the schematic: ([^ ]*) ([^ ]*) .* at ([a-z0-9_]*)(; (.*))?$/\1,\5,\3,\4,\7/p' \
     $out/$b.log >> $out/worst.csv
+  # a row with no figure (a run that failed) is listed too, with signoff's count
+  sed -nE 's/^row ([^,]*), not measured: ([0-9]+ of [0-9]+ runs gave no value).*/\1,,not measured,,\2/p' \
+    $out/$b.log >> $out/worst.csv
 done
 cat $out/worst.csv
 grep -h "^row .*, missed" $out/*.log | sed 's/^/prelayout: unmet: /'

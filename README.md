@@ -73,39 +73,53 @@ verdict (see Sign-off). Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, wc
 passives), fast_hot (ff, 3.6 V, 70 C, bcs passives). "Met" means met at every
 corner the row names.
 
-| row | figure | limit | tt | slow_cold | fast_hot | met | source |
-|---|---|---|---|---|---|---|---|
-| corner | ac.corner_hz | 110 to 230 Hz | 153.4 | 123.9 | 193.4 | yes | extracted core |
-| corner (kuscap_core.toml) | ac.corner_hz | 110 to 230 Hz | 153.4 | 123.9 | 193.4 | yes | extracted core |
-| passband_loss | ac.loss_10hz_db | ≤ 0.5 dB | 0.019 | 0.028 | 0.013 | yes | extracted core |
-| attenuation | ac.atten_2k_db | ≥ 17 dB | 27.2 | 29.2 | 24.2 | yes | extracted core |
-| stopband (project) | ac.stop_db, 2 kHz to 10 MHz | ≥ 17 dB | 27.2 | 29.2 | 24.2 | yes | extracted core |
-| noise | noise.out_uv | ≤ 10 uV | 7.79 | 7.14 | (not named) | yes | extracted core |
-| noise_hot (project, DR7) | noise.out_uv | ≤ 10 uV | | | 9.18 | yes | extracted core |
-| noise_stretch (stretch) | noise.out_uv | ≤ 6 uV | 7.79 | 7.14 | (not named) | no | extracted core |
-| noise_wideband (project, stretch) | noise.out_wide_uv, 0.5 Hz to 10 MHz | ≤ 29 uV | 78.5 | 73.6 | (not named) | no | extracted core |
-| thd | thd.thd_db | ≤ −46 dB | −89.3 | −85.9 | −74.4 | yes | extracted core |
-| thd_mismatch (project) | thd.thd_db, 30 samples at tt | ≤ −46 dB | −88.5 to −70.0 | | | yes | extracted core |
-| offset | offset.out_mv, 3σ of 30 samples | ±20 mV | −0.57 to +0.93 | | | yes | extracted core |
-| supply | supply.idd_ua | ≤ 40 uA | 31.6 | | | yes | extracted core |
-| corner_mismatch (stretch) | ac.corner_hz, 30 samples | 150 to 170 Hz | 153.1 to 153.7 | | | yes | extracted core |
-| function_typ | ceq.ceq_nf | 1.9 to 2.1 nF | 2.014 | | | yes | extracted core |
-| function | ceq.ceq_nf | 1.7 to 2.3 nF | 2.014 | 2.235 | 1.794 | yes | extracted core |
-| otra_pm | otra_loop.pm_deg | ≥ 45 deg | 70.4 | 81.1 | 55.9 | yes | extracted core |
-| buffer_pm | buffer_loop.pm_deg (the smaller of REF's buffer and OUT's driver) | ≥ 45 deg | 68.3 | 72.3 | 64.0 | yes | extracted core |
-| port_p_pm (project) | port_p_loop.pm_deg | ≥ 45 deg | 65.1 | 64.3 | 63.2 | yes | extracted core |
-| port_n_pm (project) | port_n_loop.pm_deg | ≥ 45 deg | 52.9 | 54.3 | 51.4 | yes | extracted core |
-| startup | startup.settle_ms (worse of two ramps) | ≤ 50 ms | 9.97 | 11.08 | 9.48 | yes | extracted core |
-| startup_state (project) | startup.state_err_mv | ≤ 5 mV | 0.036 | 0.014 | 0.055 | yes | extracted core |
-| startup_supply (project) | startup.idd_err_pct | ≤ 5 % | 0.0044 | 0.0028 | 0.0037 | yes | extracted core |
-| startup_ports (project) | startup.port_err_mv | ≤ 100 mV | 93.9 | 41.7 | 97.1 | yes | extracted core |
-| op_default (project) | op_default.err_mv | ≤ 5 mV | 91.8 | 53.2 | 97.2 | no (listed, three attempts) | extracted core |
-| step_tail (project) | step.tail_mv | ≥ 150 mV | 431.8 | 200.8 | 732.2 | yes | extracted core |
-| ripple (project) | ripple.vss_rej_db at 50 Hz | ≥ 40 dB | 49.6 | 42.7 | 54.9 | yes | extracted core |
-| sampler (project) | sampler.err_mv | ≤ 0.5 mV | 0.262 | 0.346 | 0.215 | yes | extracted core |
-| model_corner | model.corner_err_pct | ±5 % | 0.041 | 0.056 | 0.023 | yes | model against the extracted core |
-| model_ecg | model.ecg_err_pct | ≤ 2 % | 0.41 | 0.44 | 0.34 | yes | model |
-| model_ac (project) | model.model_ac_db, 0.5 Hz to 1 MHz | ≤ 2 dB | 0.93 | 0.97 | 1.01 | yes | model against the extracted core; `signoff sim` per corner (design note 36), not yet in a clean-clone run |
+| row | figure | limit | tt | slow_cold | fast_hot | met | source | schematic core, worst (make prelayout) |
+|---|---|---|---|---|---|---|---|---|
+| corner | ac.corner_hz | 110 to 230 Hz | 153.4 | 123.9 | 193.4 | yes | extracted core | 123.6 Hz (slow_cold) |
+| corner (kuscap_core.toml) | ac.corner_hz | 110 to 230 Hz | 153.4 | 123.9 | 193.4 | yes | extracted core | (not run: kuscap_core.toml) |
+| passband_loss | ac.loss_10hz_db | ≤ 0.5 dB | 0.019 | 0.028 | 0.013 | yes | extracted core | 0.028 dB (slow_cold) |
+| attenuation | ac.atten_2k_db | ≥ 17 dB | 27.2 | 29.2 | 24.2 | yes | extracted core | 24.1 dB (fast_hot) |
+| stopband (project) | ac.stop_db, 2 kHz to 10 MHz | ≥ 17 dB | 27.2 | 29.2 | 24.2 | yes | extracted core | 24.1 dB (fast_hot) |
+| noise | noise.out_uv | ≤ 10 uV | 7.79 | 7.14 | (not named) | yes | extracted core | 7.78 uV (tt) |
+| noise_hot (project, DR7) | noise.out_uv | ≤ 10 uV | | | 9.18 | yes | extracted core | 9.17 uV (fast_hot) |
+| noise_stretch (stretch) | noise.out_uv | ≤ 6 uV | 7.79 | 7.14 | (not named) | no | extracted core | 7.78 uV (tt) |
+| noise_wideband (project, stretch) | noise.out_wide_uv, 0.5 Hz to 10 MHz | ≤ 29 uV | 78.5 | 73.6 | (not named) | no | extracted core | 78.5 uV (tt) |
+| thd | thd.thd_db | ≤ −46 dB | −89.3 | −85.9 | −74.4 | yes | extracted core | −74.6 dB (fast_hot) |
+| thd_mismatch (project) | thd.thd_db, 30 samples at tt | ≤ −46 dB | −88.5 to −70.0 | | | yes | extracted core | not measured: 3 of 30 samples lost the operating point |
+| offset | offset.out_mv, 3σ of 30 samples | ±20 mV | −0.57 to +0.93 | | | yes | extracted core | not measured: 3 of 30 samples lost the operating point |
+| supply | supply.idd_ua | ≤ 40 uA | 31.6 | | | yes | extracted core | 31.6 uA (tt) |
+| corner_mismatch (stretch) | ac.corner_hz, 30 samples | 150 to 170 Hz | 153.1 to 153.7 | | | yes | extracted core | not measured: 1 of 30 samples gave no corner |
+| function_typ | ceq.ceq_nf | 1.9 to 2.1 nF | 2.014 | | | yes | extracted core | 2.01 nF (tt) |
+| function | ceq.ceq_nf | 1.7 to 2.3 nF | 2.014 | 2.235 | 1.794 | yes | extracted core | 2.24 nF (slow_cold) |
+| otra_pm | otra_loop.pm_deg | ≥ 45 deg | 70.4 | 81.1 | 55.9 | yes | extracted core | 59.0 deg (fast_hot) |
+| buffer_pm | buffer_loop.pm_deg (the smaller of REF's buffer and OUT's driver) | ≥ 45 deg | 68.3 | 72.3 | 64.0 | yes | extracted core | 64.0 deg (fast_hot) |
+| port_p_pm (project) | port_p_loop.pm_deg | ≥ 45 deg | 65.1 | 64.3 | 63.2 | yes | extracted core | 54.4 deg (slow_cold) |
+| port_n_pm (project) | port_n_loop.pm_deg | ≥ 45 deg | 52.9 | 54.3 | 51.4 | yes | extracted core | 52.0 deg (fast_hot) |
+| startup | startup.settle_ms (worse of two ramps) | ≤ 50 ms | 9.97 | 11.08 | 9.48 | yes | extracted core | 11.1 ms (slow_cold) |
+| startup_state (project) | startup.state_err_mv | ≤ 5 mV | 0.036 | 0.014 | 0.055 | yes | extracted core | 0.054 mV (fast_hot) |
+| startup_supply (project) | startup.idd_err_pct | ≤ 5 % | 0.0044 | 0.0028 | 0.0037 | yes | extracted core | 0.0043 % (tt) |
+| startup_ports (project) | startup.port_err_mv | ≤ 100 mV | 93.9 | 41.7 | 97.1 | yes | extracted core | 96.9 mV (fast_hot) |
+| op_default (project) | op_default.err_mv | ≤ 5 mV | 91.8 | 53.2 | 97.2 | no (listed, four attempts) | extracted core | 96.9 mV (fast_hot) |
+| step_tail (project) | step.tail_mv | ≥ 150 mV | 431.8 | 200.8 | 732.2 | yes | extracted core | 200.0 mV (slow_cold) |
+| ripple (project) | ripple.vss_rej_db at 50 Hz | ≥ 40 dB | 49.6 | 42.7 | 54.9 | yes | extracted core | 42.5 dB (slow_cold) |
+| sampler (project) | sampler.err_mv | ≤ 0.5 mV | 0.262 | 0.346 | 0.215 | yes | extracted core | 0.346 mV (slow_cold) |
+| model_corner | model.corner_err_pct | ±5 % | 0.041 | 0.056 | 0.023 | yes | model against the extracted core | −1.07 % (fast_hot) |
+| model_ecg | model.ecg_err_pct | ≤ 2 % | 0.41 | 0.44 | 0.34 | yes | model | 0.397 % (slow_cold) |
+| model_ac (project) | model.model_ac_db, 0.5 Hz to 1 MHz | ≤ 2 dB | 0.93 | 0.97 | 1.01 | yes | model against the extracted core; `signoff sim` per corner (design note 36), not yet in a clean-clone run | 1.05 dB (slow_cold) |
+
+The last column is the pre-layout view (review R9): `make prelayout` (2026-12-26, outside
+CI) runs every bench with `signoff sim ... --schematic` at every corner its rows name, on
+the schematic reference of kuscap_core, which layout/flat_ref.py writes flat with the
+inner nets named as in the extraction (so the benches' probes and guesses hold on both);
+each row's worst figure and its corner are in build/prelayout/worst.csv. Three rows have
+no figure there: on the schematic the fixtures' guesses lose the operating point in
+mismatch samples 4, 17 and 30 of the offset and thd benches and sample 17 of the ac bench
+(ngspice's transient fallback, caught by tools/op_check.sh; no -3 dB crossing in the ac
+sample), which the extracted core solves; listed in signoff/pending (review-R9). The
+largest difference between the views is port_p_pm, 54.4 deg on the schematic against
+63.2 to 65.1 deg extracted: the extraction adds about 0.45 pF of gate-area capacitance on
+P (review R14, a `tool:` item in signoff/pending), which helps that loop; otra_pm reads
+59.0 deg on the schematic against 55.9 extracted.
 
 The two model rows above are the clean-clone run's, on the model before design note 36,
 whose ceq was fitted at the transistors' own corner (review R11). On the refitted model
@@ -303,14 +317,14 @@ The review of the third landing (R7 to R15):
 
 | ID | finding | bench, row or run | status |
 |---|---|---|---|
-| R7 | the ports' DC set by leakage | rows step_tail, startup_ports, op_default; thd at fast_hot; ac prints ceq_0p5hz_nf, ceq_1hz_nf, gp_1hz_ns | a designed DC path on both ports (note 34): step_tail and startup_ports met, THD −74.4 dB at fast_hot, Ceq 1.82 nF and gp +0.33 nS at 1 Hz at fast_hot (was 1.38 nF, −4.8 nS); the operating point solves with ngspice's defaults at the three corners, but op_default misses (the worse ramp 53 to 97 mV off, .ci/run 2026-12-26), listed after three attempts |
+| R7 | the ports' DC set by leakage | rows step_tail, startup_ports, op_default; thd at fast_hot; ac prints ceq_0p5hz_nf, ceq_1hz_nf, gp_1hz_ns | a designed DC path on both ports (note 34): step_tail and startup_ports met, THD −74.4 dB at fast_hot, Ceq 1.82 nF and gp +0.33 nS at 1 Hz at fast_hot (was 1.38 nF, −4.8 nS); the operating point solves with ngspice's defaults at the three corners, but op_default misses (the worse ramp 53 to 97 mV off, .ci/run 2026-12-26), listed after four attempts: the fourth, a common-mode servo of the ports (note 35), met the row where the operating point solved but was not kept |
 | R8 | OUT cannot drive a switched sampler | sampler bench, row sampler | closed: output driver kuscap_drv (note 32); its cost, the wideband noise, listed (R2) |
-| R9 | benches run only on the extracted core | `signoff sim ... --schematic` | open: the fixtures keep guesses that name the extracted nets (note 34); listed |
+| R9 | benches run only on the extracted core | `signoff sim ... --schematic` of every bench; `make prelayout` | open in part: every bench runs on both views (the schematic reference written flat with the extraction's net names, layout/flat_ref.py, tested by tests/test_flat_ref.py) and the table of results has the pre-layout column; on the schematic the guesses lose the operating point in 3 of 30 offset and thd samples and 1 of 30 ac samples, listed |
 | R10 | DR6's second test ill-posed | offset300 against the 30 samples | closed: restated test met on the circuit of note 34 (1.05 times; `make offset300`, 2026-12-26) |
 | R11 | the model's corner row cannot fail; no stop band | model bench, rows model_corner and model_ac | fix in (note 36): ceq at 10 Hz, the stop band as fitted poles and zeros; model_ac 0.93 / 0.97 / 1.01 dB from 0.5 Hz to 1 MHz (limit 2 dB), model_corner −0.87 / −0.48 / −1.16 % (`signoff sim` per corner); listed until a clean-clone run carries it |
 | R12 | a late bias never settled at slow_cold | startup bench: two ramps, the bias following VDD and arriving 5 ms late | closed (note 34): startup rows met at every corner with both ramps |
 | R13 | wells on P's DC path, none extracted | the DC path's wells | closed: the guide's wells on VP and VN, the element's on VDD and VSS; no well on P, N or the middle nodes (note 34) |
-| R14 | gate-poly capacitance over-counted; OD beside P | extraction | OD's lane moved (P and N to OD 0.54 and 0.78 fF); the gate-poly over-count not yet confirmed; listed |
+| R14 | gate-poly capacitance over-counted; OD beside P | extraction; the extracted netlist; the kit's Magic extraction style | OD's lane moved (P and N to OD 0.54 and 0.78 fF); the over-count confirmed in build/extracted/kuscap_core.spice (0.446 pF from P to xotra_csp, 0.444 pF from N to xotra_csn, 0.446 and 0.445 pF from REF to each tail node: each 480u/8u gate's own area, from the kit's `defaultoverlap allpoly active nwell well`, allpoly including the transistors); a `tool:` item in signoff/pending, with the pre-layout column as the own check beside it |
 | R15 | Ceq also carries CFN/CFP | README, datasheet, the MIM array's header | closed: the three say Ceq = Cs (R2/R1) (CFN/CFP) |
 
 The second review's cases (issue 4) are in doc/design_review.rst.
