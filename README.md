@@ -180,36 +180,38 @@ reasons.
 
 ### Crossings, outside CI (`make crossings`, extracted core)
 
-Not rerun since the output driver and the ports' DC path (design notes 32 to 34): the
-table below is the circuit before them, and stays here as that run's record.
-
-Run on 2026-12-25 with the port amplifiers of design note 28, the core extracted
-from its layout (sweeps/crossings.toml includes signoff/kuscap.toml), mismatch
-off; tables in build/sweeps/. No run fell back to ngspice's transient operating
-point. Each block's shortest bench at the three sign-off corners and eight
-crossings: ss 0 C 3.6 V wcs; ss 70 C 3.0 V wcs; ff 70 C 3.0 V bcs; ff 0 C 3.6 V
-bcs; ss and ff at 27 C, 3.3 V with bcs and with wcs passives; tt with wcs and
-with bcs. The noise rows run only at the corners they name.
+Run on 2026-12-26 on this circuit (the output driver and the ports' DC path of design
+notes 32 to 34), the core extracted from its layout (sweeps/crossings.toml includes
+signoff/kuscap.toml), mismatch off; tables in build/sweeps/. Each block's shortest
+bench at the three sign-off corners and eight crossings: ss 0 C 3.6 V wcs; ss 70 C
+3.0 V wcs; ff 70 C 3.0 V bcs; ff 0 C 3.6 V bcs; ss and ff at 27 C, 3.3 V with bcs and
+with wcs passives; tt with wcs and with bcs. The noise rows run only at the corners
+they name.
 
 | row | worst over the 11 corners | where |
 |---|---|---|
-| corner | 123.8 to 195.7 Hz | ss_hot_3v0, ff_cold_3v6 |
-| stopband, attenuation | 24.3 dB | fast_hot |
-| function | 1.793 to 2.237 nF | fast_hot, ss_hot_3v0 |
-| otra_pm | 54.5 deg | ff_hot_3v0 |
-| buffer_pm | 67.9 deg | ff_hot_3v0 |
-| port_p_pm, port_n_pm | 63.1, 52.0 deg | ff_cold_3v6, fast_hot |
-| ripple | 45.0 dB | ss_hot_3v0 |
-| thd | −79.4 dB (ss_hot_3v0); −60.6 dB at ff_hot_3v0 and fast_hot | |
-| startup | 1.78 ms; startup_state 0.17 mV | ff_cold_3v6, ff_hot_3v0 |
-| step_tail | 8.9 mV at slow_cold (missed); 163.9 mV at ss_cold_3v6, the next lowest | slow_cold |
-| startup_ports | 292.4 mV at ss_cold_3v6 and 206.4 mV at slow_cold (missed); 70.6 mV at most elsewhere | ss_cold_3v6 |
+| corner | 123.4 to 195.1 Hz | ss_hot_3v0, ff_cold_3v6 |
+| stopband, attenuation | 24.2 dB | fast_hot |
+| function | 1.793 to 2.236 nF | ff_cold_3v6, ss_hot_3v0 |
+| otra_pm | 55.1 deg | ff_hot_3v0 |
+| buffer_pm | 63.5 deg | ff_hot_3v0 |
+| port_p_pm, port_n_pm | 62.7, 51.4 deg | ff_cold_3v6, fast_hot |
+| ripple | 42.7 dB | slow_cold |
+| thd | −74.4 dB | fast_hot |
+| startup | 11.2 ms; startup_state 0.069 mV | ff_wcs, ff_cold_3v6 |
+| step_tail | 200.8 mV at slow_cold; no figure at ss_cold_3v6 (below) | slow_cold |
+| startup_ports | 188.9 mV at ff_cold_3v6, 134.8 at ff_wcs, 114.3 at tt_bcs, 112.2 at ss_hot_3v0 (missed, limit 100 mV); 97.1 mV at most elsewhere | ff_cold_3v6 |
 
-Every block works at every crossing; the two project rows that miss at the
-sign-off corners (step_tail, startup_ports) miss only at ss and 0 C and are
-listed. THD under the 30 mismatch samples at fast_hot (`make thd_hot`, the
-review's R3, extracted core): −61.1 to −59.8 dB. The mechanism is P's
-pseudo-resistor (design note 16).
+Two project rows fail at crossings, both from the ports' common mode, which only the
+0.03 Hz bias-set path removes (design notes 34 and 35): startup_ports, VP - P 100 ms
+after a ramp with a late bias, misses at four crossings; and at ss_cold_3v6 the step
+bench's operating point, solved with ngspice's defaults and no guesses, failed (dynamic
+and true gmin stepping and source stepping; the transient fallback is not the working
+state, so the bench stops with no figure). Both are listed in signoff/pending
+(crossings). Every other row is met at every crossing. THD under the 30 mismatch
+samples at fast_hot (`make thd_hot`, the review's R3) was last run before note 34
+(−61.1 to −59.8 dB then, from P's old pseudo-resistor, design note 16) and has not been
+rerun; the thd row at fast_hot now reads −74.4 dB.
 
 ## Sign-off
 
