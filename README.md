@@ -209,9 +209,12 @@ bench's operating point, solved with ngspice's defaults and no guesses, failed (
 and true gmin stepping and source stepping; the transient fallback is not the working
 state, so the bench stops with no figure). Both are listed in signoff/pending
 (crossings). Every other row is met at every crossing. THD under the 30 mismatch
-samples at fast_hot (`make thd_hot`, the review's R3) was last run before note 34
-(−61.1 to −59.8 dB then, from P's old pseudo-resistor, design note 16) and has not been
-rerun; the thd row at fast_hot now reads −74.4 dB.
+samples at fast_hot (`make thd_hot`, the review's R3, extracted core, 2026-12-26; no row
+names it): −71.1 to −48.7 dB, every sample's operating point solved; the worst, sample
+21, is 2.7 dB inside the −46 dB that the thd rows hold (−61.1 to −59.8 dB before note
+34). At 70 C on ff the ports' guide carries nA beyond the signal swing (note 34) and
+its mismatch between P and N no longer cancels; the thd row at fast_hot, mismatch off,
+reads −74.4 dB.
 
 ## Sign-off
 
@@ -309,7 +312,7 @@ The review of the first landing (R1 to R6, issue 6):
 |---|---|---|---|
 | R1 | the stop band comes back above 3 kHz | row stopband (ac.stop_db, 2 kHz to 10 MHz) | closed: output pole kuscap_out, 24.2 dB worst (fast_hot, .ci/run 2026-12-26), note 13 |
 | R2 | wideband noise 216 uV | stretch row noise_wideband | met at 18.1 and 15.3 uV with the output pole alone; missed again since the output driver (R8): 78.5 uV tt, 73.6 uV slow_cold (notes 32, 32a), listed |
-| R3 | THD 30 dB worse hot | row thd at fast_hot; `make thd_hot` (30 samples at fast_hot) not rerun since note 34 | P's pseudo-resistor (note 16); with the same DC path on both ports (note 34) its current cancels: −74.4 dB at fast_hot (thd row, .ci/run 2026-12-26) against −60.6 dB |
+| R3 | THD 30 dB worse hot | row thd at fast_hot; `make thd_hot` (30 samples at fast_hot, 2026-12-26) | P's pseudo-resistor (note 16); with the same DC path on both ports (note 34) its current cancels: −74.4 dB at fast_hot (thd row, .ci/run 2026-12-26) against −60.6 dB; under mismatch at fast_hot −71.1 to −48.7 dB (was −61.1 to −59.8), the worst sample 2.7 dB inside −46 dB |
 | R4 | a large step starves the gain stage | step bench, row step_tail | closed by the ports' DC path (note 34): 200.8 mV at slow_cold (was 8.9 mV; .ci/run 2026-12-26) |
 | R5 | benches start in a state the chip does not reach | startup row startup_ports; the step bench runs from the operating point and from the ramped state | closed (note 34): the ports' outputs within 100 mV of their inputs at every corner, after both ramps |
 | R6 | ground ripple through the R2 line's body | ripple bench, row ripple | closed: CD and CO returned (note 15), 42.7 dB worst (slow_cold, .ci/run 2026-12-26) |
