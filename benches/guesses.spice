@@ -7,8 +7,10 @@
 * by layout/flat_ref.py, so the guesses hold on both views): the working state has every signal node
 * near mid-supply, and the OTRA gain stage's gates sit a PMOS VSG below VDD;
 * without these guesses Newton fails and ngspice's fallback leaves a wrong state (design
-* note 5); with the ports' bias-set DC path (note 34) the chain solves without them at the
-* three corners, but not in every mismatch sample nor in every bench at fast_hot
+* note 5); with the ports' bias-set DC path and reset (notes 34 and 37) the chain solves
+* without them at the three corners (op_default), but not in every mismatch sample: a run
+* with every fixture stripped of them lost the operating point in 9 of the 30 offset
+* samples at tt (note 37)
 .nodeset v(cx)={vdd/2} v(out)={vdd/2} v(xdut.o)={vdd/2} v(xdut.xcore.p)={vdd/2}
 + v(xdut.xcore.n)={vdd/2} v(xdut.vp)={vdd/2} v(xdut.vn)={vdd/2}
 + v(xdut.xcore.xotra_x1)={vdd-0.8} v(xdut.xcore.xotra_d5)={vdd-0.94} v(xdut.xcore.xotra_csp)={vdd/2+0.68}

@@ -6,8 +6,8 @@ S {}
 E {}
 T {kuscap_otra: the Operational Trans-resistance Amplifier of Kuscap.
 Two quiet ports P and N, each a charge amplifier (PMOS-input OTA with Cf = 20 pF) that
-holds its port at REF and carries no quiescent current into it; P's DC path is a
-pseudo-resistor, N's is R2 through the OTRA loop.
+holds its port at REF and carries no quiescent current into it; each port has the same
+bias-set DC path across its Cf, and the same start-up reset switch (design note 37).
 Their outputs VP and VN are differenced into a common-source gain stage (NMOS pair, PMOS CS,
 Miller Cc) that integrates VN - VP onto O below 8 kHz and has a flat gain of 34 above:
 O = (Ip - In) / (s Cf) * gm5 (1/(s Cc) + RZ).
@@ -24,7 +24,7 @@ C {devices/iopin.sym} -1000 -520 0 0 {name=p9 lab=VP}
 C {devices/iopin.sym} -1000 -490 0 0 {name=p10 lab=VNO}
 C {devices/iopin.sym} -1000 -460 0 0 {name=p11 lab=VN}
 T {VPO and VNO are the port amplifiers' outputs (drains of M2P, M4P and M2N, M4N); VP and VN
-are what they drive (Cf, P's pseudo-resistor, the gain stage's gates). kuscap_core joins VPO to VP
+are what they drive (Cf, the port's DC path and reset switch, the gain stage's gates). kuscap_core joins VPO to VP
 and VNO to VN; the loop benches cut them apart to measure each port amplifier's own loop.} -700 -580 0 0 0.15 0.15 {}
 T {---- bias: local PMOS reference and the NMOS bias for the gain stage ----} -1000 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -900 -400 0 0 {name=MB0 l=4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -87,12 +87,12 @@ C {devices/lab_pin.sym} -580 330 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} -580 300 0 1 {name=l32 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -300 150 0 0 {name=CFP model=cap_cmim w=57.7e-6 l=57.7e-6 m=4 spiceprefix=X}
 T {CFP 4 x 5 pF = 20 pF: equal to Cs, so VP swings only +-(v - VREF) about REF
-(0.25 V peak at 0.5 Vpp in) and the pseudo-resistor sees at most 0.25 V;
+(0.25 V peak at 0.5 Vpp in) and the port's DC path sees at most 0.25 V;
 top plate on P, bottom plate (substrate parasitic) on the driven VP} -260 100 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -300 120 0 1 {name=l33 lab=P}
 C {devices/lab_pin.sym} -300 180 0 1 {name=l34 lab=VP}
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 300 0 0 {name=MRAP l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MRAP..MRDP 4u/1u: the guide in parallel with the bias-set element MQNP/MQPP: two anti-parallel
+T {MRAP..MRDP 4u/1u: the guide in parallel with the bias-set element MQAP/MQBP: two anti-parallel
 pairs of diode-connected PMOS in series, inner node MXP (the element's own middle node, so it has no
 floating node of its own), wells on VP, the port amplifier's driven output (no well on P or MXP).
 Near 0 V it conducts fA (TOhm), so the element below sets the DC; beyond the signal swing it
@@ -153,9 +153,8 @@ C {sg13g2_pr/cap_cmim.sym} -300 700 0 0 {name=CFN model=cap_cmim w=57.7e-6 l=57.
 T {CFN 20 pF: equal to CFP; the OTRA's current gain is CFN/CFP} -260 650 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -300 670 0 1 {name=l65 lab=N}
 C {devices/lab_pin.sym} -300 730 0 1 {name=l66 lab=VN}
-T {No pseudo-resistor on N: its DC path is R2 from O, closed by the OTRA loop, so
-CFN integrates and VN is set by the gain stage; a pseudo-resistor here put a
-TOhm element inside a loop of gain 1e7 and the operating point failed (design note 6)} -260 800 0 0 0.15 0.15 {}
+T {N's DC path and reset switch are P's (MQAN/MQBN, MRAN..MRDN, MSN), so whatever they carry
+cancels in I(P) - I(N) (design notes 34 and 37)} -260 800 0 0 0.15 0.15 {}
 T {---- gain stage: VN - VP differenced and integrated onto O ----} 200 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {name=MTG l=4u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {MTG 3u/4u: 0.6 uA tail (3/5 of MB2): gm5 = 8.4 uS, so gm5 x RZ = 34 is the
@@ -216,36 +215,41 @@ the emulated C turned into an inductor above 2 kHz (design note 3); 10 MOhm put 
 crossover at 0.5 MHz, past the ports' poles (design note 8)} 1240 100 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1200 120 0 1 {name=l107 lab=XC}
 C {devices/lab_pin.sym} 1200 180 0 1 {name=l108 lab=O}
-T {---- the ports' DC path: a bias-set pseudo-resistor on each port (design note 34) ----} 1500 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MQNP l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MQNP 1u/4u (NMOS on P) and MQPP 1u/4u (PMOS on VP), in series through MXP: the DC path of CFP. Their
-gates GN and GP sit a replica's Vgs above and below REF (P sits at REF), so the pair's conductance is set
-by the generator below, not by leakage: 3.6, 2.8 and 4.4 pS near 0 V at tt, ss 0 C and ff 70 C (a corner
-near 0.03 Hz with CFP, 4kT G = 0.25 fA/rtHz against R2's 10 fA/rtHz), and it saturates at +0.6 pA
-(VP above P) and -0.1 to -0.2 pA across the signal swing: no signal current to speak of.
-Figures: DC sweeps of one port's path alone (design note 34)} 1540 -50 0 0 0.15 0.15 {}
+T {---- the ports' DC path: a bias-set pseudo-resistor on each port (design notes 34, 37) ----} 1500 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=MQAP l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MQAP 1u/10u (on P) and MQBP 1u/10u (on VP), two PMOS in series through MXP: the DC path of CFP.
+Their gate GP sits a replica's Vsg below REF (P and VP sit at REF), so the pair's conductance is set
+by the generator below, not by leakage: 18.6 and 17.1 pS near 0 V at tt and ss 0 C (a corner near
+0.15 Hz with CFP; 4kT G = 0.55 fA/rtHz against R2's 10 fA/rtHz) and 128 pS at ff 70 C with the guide,
+which sets it there; each device's source sits at REF with its well, like MLUC's, so the ratios hold
+without body effect: 40 nA x (1/100) x (1u/10u : 100u/4u) = 1.6 pA per device at most.
+L = 10u, not longer: the resistors' substrate terminals draw tens of fA from P and N, and the
+conductance sets how far that moves VP - P at the operating point (6.5 mV at ss 0 C with 1u/40u).
+Both wells on VP, the driven output: every junction on P and MXP has VP - P across it, near 0 V, so no
+junction leakage sets VP's DC (an NMOS on P had its n+ junction to the substrate there).
+Figures: DC sweeps of one port's path alone (design note 37)} 1540 -50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l201 lab=P}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l202 lab=GN}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l202 lab=GP}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l203 lab=MXP}
-C {devices/lab_pin.sym} 1520 0 0 1 {name=l204 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MQPP l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MQPP 1u/4u: see MQNP; well on VDD} 1840 -50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1520 0 0 1 {name=l204 lab=VP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MQBP l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MQBP 1u/10u: see MQAP; well on VP} 1840 -50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l205 lab=MXP}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l206 lab=GP}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l207 lab=VP}
-C {devices/lab_pin.sym} 1820 0 0 1 {name=l208 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 200 0 0 {name=MQNN l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MQNN 1u/4u: as MQNP, on N (the same element on both ports: its currents cancel in I(P) - I(N))} 1540 150 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1820 0 0 1 {name=l208 lab=VP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 200 0 0 {name=MQAN l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MQAN 1u/10u: as MQAP, on N, well on VN (the same element on both ports: its currents cancel in I(P) - I(N))} 1540 150 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1520 170 0 1 {name=l209 lab=N}
-C {devices/lab_pin.sym} 1480 200 0 0 {name=l210 lab=GN}
+C {devices/lab_pin.sym} 1480 200 0 0 {name=l210 lab=GP}
 C {devices/lab_pin.sym} 1520 230 0 1 {name=l211 lab=MXN}
-C {devices/lab_pin.sym} 1520 200 0 1 {name=l212 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 200 0 0 {name=MQPN l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MQPN 1u/4u: as MQPP, on VN} 1840 150 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1520 200 0 1 {name=l212 lab=VN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 200 0 0 {name=MQBN l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MQBN 1u/10u: as MQBP, on VN, well on VN} 1840 150 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1820 170 0 1 {name=l213 lab=MXN}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l214 lab=GP}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=l215 lab=VN}
-C {devices/lab_pin.sym} 1820 200 0 1 {name=l216 lab=VDD}
+C {devices/lab_pin.sym} 1820 200 0 1 {name=l216 lab=VN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MRAN l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MRAN..MRDN 4u/1u: the guide on N, as MRAP..MRDP (inner node MXN, wells on VN)} 2140 -50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2120 -30 0 1 {name=l217 lab=MXN}
@@ -267,58 +271,27 @@ C {devices/lab_pin.sym} 2420 170 0 1 {name=l229 lab=MXN}
 C {devices/lab_pin.sym} 2380 200 0 0 {name=l230 lab=N}
 C {devices/lab_pin.sym} 2420 230 0 1 {name=l231 lab=N}
 C {devices/lab_pin.sym} 2420 200 0 1 {name=l232 lab=VN}
-T {---- the generator of GN and GP: REF-referenced, drawing no current from REF ----} 1500 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 450 0 0 {name=MLTA l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MLTA 1u/4u: follower from REF (its gate only: REF carries no generator current), 40 nA; with MLTB
-(100 times its width at the same current) it puts TB = REF - nUt ln(100) (translinear), so GN - REF is
-MLTC's Vgs less that: by the ratios the element carries at most MLTC's 40 nA x (1u/100u) x (1/100) = 4 pA;
-the DC sweeps give 0.1 to 0.6 pA, since MQNP's source sits at REF, 0.16 V above MLTC's (body effect)} 1540 400 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1520 420 0 1 {name=l233 lab=VDD}
-C {devices/lab_pin.sym} 1480 450 0 0 {name=l234 lab=REF}
-C {devices/lab_pin.sym} 1520 480 0 1 {name=l235 lab=TA}
-C {devices/lab_pin.sym} 1520 450 0 1 {name=l236 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 450 0 0 {name=MLTB l=4u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MLTB 100u/4u, 10 fingers: diode at 40 nA, the wide half of the ratio (TB sits near REF)} 1840 400 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1820 420 0 1 {name=l237 lab=TB}
-C {devices/lab_pin.sym} 1780 450 0 0 {name=l238 lab=TB}
-C {devices/lab_pin.sym} 1820 480 0 1 {name=l239 lab=TA}
-C {devices/lab_pin.sym} 1820 450 0 1 {name=l240 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 450 0 0 {name=MLTC l=4u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MLTC 100u/4u, 10 fingers: the replica diode of MQNP/MQNN at 40 nA, its source at TB} 2140 400 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2120 420 0 1 {name=l241 lab=GN}
-C {devices/lab_pin.sym} 2080 450 0 0 {name=l242 lab=GN}
-C {devices/lab_pin.sym} 2120 480 0 1 {name=l243 lab=TB}
-C {devices/lab_pin.sym} 2120 450 0 1 {name=l244 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 450 0 0 {name=MLTF l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MLTF 1u/20u: 40 nA into GN, a 1:25 copy of MB0's 1 uA} 2440 400 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2420 420 0 1 {name=l245 lab=VDD}
-C {devices/lab_pin.sym} 2380 450 0 0 {name=l246 lab=IB}
-C {devices/lab_pin.sym} 2420 480 0 1 {name=l247 lab=GN}
-C {devices/lab_pin.sym} 2420 450 0 1 {name=l248 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 450 0 0 {name=MLTS l=20u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MLTS 2u/20u: 80 nA sink of TA (1:12.5 of MB2), so MLTA carries 40 nA like MLTB} 2740 400 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2720 420 0 1 {name=l249 lab=TA}
-C {devices/lab_pin.sym} 2680 450 0 0 {name=l250 lab=NB}
-C {devices/lab_pin.sym} 2720 480 0 1 {name=l251 lab=VSS}
-C {devices/lab_pin.sym} 2720 450 0 1 {name=l252 lab=VSS}
+T {---- the generator of GP: REF-referenced, drawing no current from REF ----} 1500 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 650 0 0 {name=MLUA l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MLUA 1u/4u: PMOS follower from REF, the mirror image of MLTA: UB = REF + nUt ln(100)} 1540 600 0 0 0.15 0.15 {}
+T {MLUA 1u/4u: PMOS follower from REF (its gate only: REF carries no generator current), 40 nA; with
+MLUB (100 times its width at the same current) it puts UB = UA - Vsg(MLUB) = REF + nUt ln(100); each
+of MLUA, MLUB, MLUC has its well on its own source, as the element's devices, so no body effect enters} 1540 600 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1520 620 0 1 {name=l253 lab=UA}
 C {devices/lab_pin.sym} 1480 650 0 0 {name=l254 lab=REF}
 C {devices/lab_pin.sym} 1520 680 0 1 {name=l255 lab=VSS}
-C {devices/lab_pin.sym} 1520 650 0 1 {name=l256 lab=VDD}
+C {devices/lab_pin.sym} 1520 650 0 1 {name=l256 lab=UA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 650 0 0 {name=MLUB l=4u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MLUB 100u/4u, 10 fingers: diode at 40 nA, as MLTB} 1840 600 0 0 0.15 0.15 {}
+T {MLUB 100u/4u, 10 fingers: diode at 40 nA, the wide half of the ratio; well on UA} 1840 600 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1820 620 0 1 {name=l257 lab=UA}
 C {devices/lab_pin.sym} 1780 650 0 0 {name=l258 lab=UB}
 C {devices/lab_pin.sym} 1820 680 0 1 {name=l259 lab=UB}
-C {devices/lab_pin.sym} 1820 650 0 1 {name=l260 lab=VDD}
+C {devices/lab_pin.sym} 1820 650 0 1 {name=l260 lab=UA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 650 0 0 {name=MLUC l=4u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MLUC 100u/4u, 10 fingers: replica diode of MQPP/MQPN at 40 nA, source at UB} 2140 600 0 0 0.15 0.15 {}
+T {MLUC 100u/4u, 10 fingers: replica diode of MQAP..MQBN at 40 nA, source and well at UB} 2140 600 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2120 620 0 1 {name=l261 lab=UB}
 C {devices/lab_pin.sym} 2080 650 0 0 {name=l262 lab=GP}
 C {devices/lab_pin.sym} 2120 680 0 1 {name=l263 lab=GP}
-C {devices/lab_pin.sym} 2120 650 0 1 {name=l264 lab=VDD}
+C {devices/lab_pin.sym} 2120 650 0 1 {name=l264 lab=UB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 650 0 0 {name=MLUS l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MLUS 2u/20u: 80 nA into UA (1:12.5 of MB0)} 2440 600 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2420 620 0 1 {name=l265 lab=VDD}
@@ -331,3 +304,93 @@ C {devices/lab_pin.sym} 2720 620 0 1 {name=l269 lab=GP}
 C {devices/lab_pin.sym} 2680 650 0 0 {name=l270 lab=NB}
 C {devices/lab_pin.sym} 2720 680 0 1 {name=l271 lab=VSS}
 C {devices/lab_pin.sym} 2720 650 0 1 {name=l272 lab=VSS}
+T {---- start-up reset of both ports (design note 37) ----} 1500 850 0 0 0.2 0.2 {}
+T {A supply ramp or a late bias leaves charge on CFP and CFN that the 0.04 Hz DC path above would take
+seconds to remove. For about 25 ms after the bias arrives, MSP and MSN put the same resistance (of the order
+of 100 MOhm) across both ports: the ports stay equal, so the chain keeps emulating its capacitor, while the
+charge drains; then G goes to VDD and both switches are off for good. The ports are reset together:
+a switch on P alone made the OTRA emulate a frequency-dependent negative resistor and oscillate.
+At DC: T at VSS, Y at VDD, RB at VSS, G at VDD: every node of the reset on a strong path} 1500 880 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1050 0 0 {name=MTA l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MTA 1u/20u: 40 nA from IB (1:25 of MB0), only once the bias is there} 1540 1000 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1520 1020 0 1 {name=l1001 lab=VDD}
+C {devices/lab_pin.sym} 1480 1050 0 0 {name=l1002 lab=IB}
+C {devices/lab_pin.sym} 1520 1080 0 1 {name=l1003 lab=TA1}
+C {devices/lab_pin.sym} 1520 1050 0 1 {name=l1004 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1050 0 0 {name=MTB l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MTB 16u/1u: NMOS diode of the timer's and the replica's currents} 1840 1000 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1820 1020 0 1 {name=l1005 lab=TA1}
+C {devices/lab_pin.sym} 1780 1050 0 0 {name=l1006 lab=TA1}
+C {devices/lab_pin.sym} 1820 1080 0 1 {name=l1007 lab=VSS}
+C {devices/lab_pin.sym} 1820 1050 0 1 {name=l1008 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1050 0 0 {name=MTC l=96u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MTC 1u/96u: about 0.1 nA out of T (1:1536 of MTB): CT falls to INV1's threshold in about 25 ms} 2140 1000 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2120 1020 0 1 {name=l1009 lab=T}
+C {devices/lab_pin.sym} 2080 1050 0 0 {name=l1010 lab=TA1}
+C {devices/lab_pin.sym} 2120 1080 0 1 {name=l1011 lab=VSS}
+C {devices/lab_pin.sym} 2120 1050 0 1 {name=l1012 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2400 1050 0 0 {name=CT model=cap_cmim w=60e-6 l=15e-6 m=1 spiceprefix=X}
+T {CT 60u x 15u MIM, 1.35 pF from T to VDD: T rises with VDD at the ramp (the reset on) and MTC
+discharges it once the bias is there} 2440 1000 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2400 1020 0 1 {name=l1013 lab=T}
+C {devices/lab_pin.sym} 2400 1080 0 1 {name=l1014 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1250 0 0 {name=MI1P l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MI1P 1u/20u and MI1N 1u/20u: the inverter on the slow T, long so that its crowbar current stays near 1 uA} 1540 1200 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1520 1220 0 1 {name=l1015 lab=VDD}
+C {devices/lab_pin.sym} 1480 1250 0 0 {name=l1016 lab=T}
+C {devices/lab_pin.sym} 1520 1280 0 1 {name=l1017 lab=Y}
+C {devices/lab_pin.sym} 1520 1250 0 1 {name=l1018 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1250 0 0 {name=MI1N l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MI1N 1u/20u: see MI1P} 1840 1200 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1820 1220 0 1 {name=l1019 lab=Y}
+C {devices/lab_pin.sym} 1780 1250 0 0 {name=l1020 lab=T}
+C {devices/lab_pin.sym} 1820 1280 0 1 {name=l1021 lab=VSS}
+C {devices/lab_pin.sym} 1820 1250 0 1 {name=l1022 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1250 0 0 {name=MI2P l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MI2P 1u/1u and MI2N 1u/1u: RB, high while the reset is on} 2140 1200 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2120 1220 0 1 {name=l1023 lab=VDD}
+C {devices/lab_pin.sym} 2080 1250 0 0 {name=l1024 lab=Y}
+C {devices/lab_pin.sym} 2120 1280 0 1 {name=l1025 lab=RB}
+C {devices/lab_pin.sym} 2120 1250 0 1 {name=l1026 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1250 0 0 {name=MI2N l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MI2N 1u/1u: see MI2P} 2440 1200 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2420 1220 0 1 {name=l1027 lab=RB}
+C {devices/lab_pin.sym} 2380 1250 0 0 {name=l1028 lab=Y}
+C {devices/lab_pin.sym} 2420 1280 0 1 {name=l1029 lab=VSS}
+C {devices/lab_pin.sym} 2420 1250 0 1 {name=l1030 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1450 0 0 {name=MIR l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MIR 1u/8u: 0.3 nA out of GR (1:128 of MTB), always on, so GR is never a floating node} 1540 1400 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1520 1420 0 1 {name=l1031 lab=GR}
+C {devices/lab_pin.sym} 1480 1450 0 0 {name=l1032 lab=TA1}
+C {devices/lab_pin.sym} 1520 1480 0 1 {name=l1033 lab=VSS}
+C {devices/lab_pin.sym} 1520 1450 0 1 {name=l1034 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1450 0 0 {name=MGR l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MGR 1u/4u: replica diode of the switches, source and well at REF as theirs are at VP and P: GR = REF - Vsg(0.3 nA)} 1840 1400 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1820 1420 0 1 {name=l1035 lab=REF}
+C {devices/lab_pin.sym} 1780 1450 0 0 {name=l1036 lab=GR}
+C {devices/lab_pin.sym} 1820 1480 0 1 {name=l1037 lab=GR}
+C {devices/lab_pin.sym} 1820 1450 0 1 {name=l1038 lab=REF}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1450 0 0 {name=MGP l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MGP 1u/1u: passes GR to G while RB is high (NMOS: GR sits near 1 V, where a PMOS pass was too weak at ss, 0 C)} 2140 1400 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2120 1420 0 1 {name=l1039 lab=G}
+C {devices/lab_pin.sym} 2080 1450 0 0 {name=l1040 lab=RB}
+C {devices/lab_pin.sym} 2120 1480 0 1 {name=l1041 lab=GR}
+C {devices/lab_pin.sym} 2120 1450 0 1 {name=l1042 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1450 0 0 {name=MGK l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MGK 1u/1u: holds G at VDD once RB is low: the switches off} 2440 1400 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2420 1420 0 1 {name=l1043 lab=VDD}
+C {devices/lab_pin.sym} 2380 1450 0 0 {name=l1044 lab=RB}
+C {devices/lab_pin.sym} 2420 1480 0 1 {name=l1045 lab=G}
+C {devices/lab_pin.sym} 2420 1450 0 1 {name=l1046 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1650 0 0 {name=MSP l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MSP 1u/4u: the reset switch across CFP; with G at GR it carries at most MGR's 0.3 nA (of the order of 100 MOhm near 0 V, a port time constant of a few ms with CFP); well on VP, as MQAP's} 1540 1600 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1520 1620 0 1 {name=l1047 lab=VP}
+C {devices/lab_pin.sym} 1480 1650 0 0 {name=l1048 lab=G}
+C {devices/lab_pin.sym} 1520 1680 0 1 {name=l1049 lab=P}
+C {devices/lab_pin.sym} 1520 1650 0 1 {name=l1050 lab=VP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1650 0 0 {name=MSN l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MSN 1u/4u: as MSP, across CFN, well on VN} 1840 1600 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1820 1620 0 1 {name=l1051 lab=VN}
+C {devices/lab_pin.sym} 1780 1650 0 0 {name=l1052 lab=G}
+C {devices/lab_pin.sym} 1820 1680 0 1 {name=l1053 lab=N}
+C {devices/lab_pin.sym} 1820 1650 0 1 {name=l1054 lab=VN}

@@ -4,6 +4,7 @@
 # Devices: the kit's Magic generators sg13_hv_pmos/nmos, sizes as cells/kuscap_otra.sch
 #   (w is per finger), each in its own guard ring: n+ in the PMOS's own n-well (its bulk
 #   net), p+ on the substrate (VSS) for NMOS. Gate contacts (Metal1) on top and bottom; the top one is used.
+#   The start-up timer's capacitor CT is a MIM drawn in its row like a device (type m).
 # Floorplan: four rows, each split about a vertical channel at x = otra_xc; the P port's
 #   devices left, the N port's right, drawn alike and mirrored, so P and N (and VP, VN) see
 #   the same wiring. Devices are listed from the channel outward; columns (source/drain) and
@@ -26,9 +27,11 @@ set dev_gap 3.0          ;# between device footprints (n-wells of different nets
 set trk_p 0.8            ;# Metal3 track pitch
 set trunk_p 1.2          ;# Metal2 trunk pitch in the channel
 set otra_xc 440.0
-set otra_top 377.0
+set otra_top 400.0
 # channel order: P side's nets, shared ones, N side's mirrored
-set trunk_nets {D1P CSP VPO VP MXP P TA TB GN D5 VDD IB_OTRA NB REF CSG VSS OD X1 GP UB UA N MXN VN VNO CSN D1N}
+# (P's and N's neighbours are GR and GP, both static levels a replica's Vsg below REF; the
+# reset's T, Y, RB, UB and G are static once the reset is over)
+set trunk_nets {D1P CSP VPO VP MXP P GR TA1 T Y D5 VDD IB_OTRA NB REF CSG VSS OD X1 RB UB G GP N MXN VN VNO CSN D1N}
 set k 0
 set nt [llength $trunk_nets]
 foreach net $trunk_nets {
@@ -67,15 +70,19 @@ foreach s {P N} {
 proc fing10 {s d} { set c {}; for {set k 0} {$k < 5} {incr k} { lappend c $s $d }; lappend c $s }
 set rows [list \
   [list \
-    [list [mosdev MQNP n 1 4 VSS {P MXP} GN] [mosdev MQPP p 1 4 VDD {VP MXP} GP] \
-          [mosdev MLTA n 1 4 VSS {VDD TA} REF] [mosdev MLTB n 10 4 VSS [fing10 TA TB] [lrepeat 10 TB]]] \
-    [list [mosdev MQNN n 1 4 VSS {N MXN} GN] [mosdev MQPN p 1 4 VDD {VN MXN} GP] \
-          [mosdev MLUA p 1 4 VDD {VSS UA} REF] [mosdev MLUB p 10 4 VDD [fing10 UA UB] [lrepeat 10 UB]]]] \
+    [list [mosdev MQAP p 1 10 VP {P MXP} GP] [mosdev MQBP p 1 10 VP {VP MXP} GP] [mosdev MSP p 1 4 VP {P VP} G]] \
+    [list [mosdev MQAN p 1 10 VN {N MXN} GP] [mosdev MQBN p 1 10 VN {VN MXN} GP] [mosdev MSN p 1 4 VN {N VN} G]]] \
   [list \
-    [list [mosdev MLTC n 10 4 VSS [fing10 TB GN] [lrepeat 10 GN]] [mosdev MLTF p 1 20 VDD {VDD GN} IB_OTRA] \
-          [mosdev MLTS n 2 20 VSS {VSS TA} NB]] \
-    [list [mosdev MLUC p 10 4 VDD [fing10 UB GP] [lrepeat 10 GP]] [mosdev MLUS p 2 20 VDD {VDD UA} IB_OTRA] \
-          [mosdev MLUF n 1 20 VSS {VSS GP} NB]]] \
+    [list [mosdev MLUA p 1 4 UA {VSS UA} REF] [mosdev MLUB p 10 4 UA [fing10 UA UB] [lrepeat 10 UB]] \
+          [mosdev MLUC p 10 4 UB [fing10 UB GP] [lrepeat 10 GP]]] \
+    [list [mosdev MLUS p 2 20 VDD {VDD UA} IB_OTRA] [mosdev MLUF n 1 20 VSS {VSS GP} NB] \
+          [mosdev MGR p 1 4 REF {REF GR} GR] [mosdev MIR n 1 8 VSS {VSS GR} TA1]]] \
+  [list \
+    [list [mosdev MTA p 1 20 VDD {VDD TA1} IB_OTRA] [mosdev MTB n 16 1 VSS {VSS TA1} TA1] \
+          [mosdev MTC n 1 96 VSS {VSS T} TA1]] \
+    [list [mosdev MI1P p 1 20 VDD {VDD Y} T] [mosdev MI1N n 1 20 VSS {VSS Y} T] \
+          [mosdev MI2P p 1 1 VDD {VDD RB} Y] [mosdev MI2N n 1 1 VSS {VSS RB} Y] \
+          [mosdev MGP n 1 1 VSS {GR G} RB] [mosdev MGK p 1 1 VDD {VDD G} RB] [mosdev CT m 21 60 VDD {VDD} T]]] \
   [list \
     [list [mosdev M7 p 2 8 VDD {VDD D5} D5] [mosdev MTP p 5 4 VDD {VDD CSP VDD CSP VDD} {IB_OTRA IB_OTRA IB_OTRA IB_OTRA}] \
           [mosdev MB0 p 5 4 VDD {VDD IB_OTRA} IB_OTRA] \
@@ -98,9 +105,26 @@ set rows [list \
 # Draw one device centred at (x, y), s = -1 (left of the channel) or +1; append its
 # terminals {net x y kind} to the caller's list (kind: g above, d below).
 proc otra_dev {spec x y s} {
-    global pc_add
+    global pc_add cenc
     upvar terms terms
     lassign $spec name t w l bulk cols gates
+    if {$t eq "m"} {
+        # a MIM l wide and w - 6 high centred at (x, y) (w is the height the row gives it):
+        # top plate (TopMetal1) = the gate net, a tab up to a stack to Metal2 (the track
+        # above); Metal5 bottom plate = the bulk net, a tab down to a stack (the track below)
+        set hx [expr {$l / 2.0}]; set hy [expr {($w - 6.0) / 2.0}]
+        mim [expr {$x - $hx}] [expr {$y - $hy}] $l [expr {2 * $hy}]
+        rect m5 [expr {$x - $hx - $cenc}] [expr {$y - $hy - $cenc}] [expr {$x + $hx + $cenc}] [expr {$y + $hy + $cenc}]
+        set yt [expr {$y + $hy + $cenc + 1.6}]
+        rect m6 [expr {$x - 1.0}] [expr {$y + $hy - 1.0}] [expr {$x + 1.0}] $yt
+        stack $x $yt m6 m2
+        lappend terms [list [lindex $gates 0] $x $yt g]
+        set yb [expr {$y - $hy - $cenc - 1.2}]
+        rect m5 [expr {$x - 1.0}] $yb [expr {$x + 1.0}] [expr {$y - $hy}]
+        stack $x $yb m5 m2
+        lappend terms [list $bulk $x $yb d]
+        return
+    }
     set nf [llength $gates]
     set pc [expr {$l + $pc_add}]
     set gen [expr {$t eq "p" ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
@@ -129,7 +153,11 @@ proc otra_dev {spec x y s} {
     via1 $bx $by
     lappend terms [list $bulk $bx $by d]
 }
-proc halfw {spec} { global pc_add; expr {[llength [lindex $spec 6]] * ([lindex $spec 3] + $pc_add) / 2 + 1.28} }
+proc halfw {spec} {
+    global pc_add cenc
+    if {[lindex $spec 1] eq "m"} { return [expr {[lindex $spec 3] / 2.0 + $cenc + 1.28}] }
+    expr {[llength [lindex $spec 6]] * ([lindex $spec 3] + $pc_add) / 2 + 1.28}
+}
 
 set ycur $otra_top
 foreach row $rows {
@@ -183,3 +211,4 @@ foreach row $rows {
     set ycur [expr {$y - $hz - 0.6 - [llength $below] * $trk_p - 2.0}]
 }
 set otra_bottom $ycur
+puts "otra: top $otra_top bottom $otra_bottom"

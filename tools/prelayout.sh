@@ -28,8 +28,9 @@ for b in $benches; do
     echo "prelayout: $b did not run cleanly (exit $rc): see $out/$b.log" >&2
     bad=1
   fi
-  # the worst figure of each row, as signoff states it on its row line
-  sed -nE 's/^row ([^,]*), (met|missed) on the schematic: ([^ ]*) ([^ ]*) .* at ([a-z0-9_]*)(; (.*))?$/\1,\5,\3,\4,\7/p' \
+  # the worst figure of each row, as signoff states it on its row line (a corner, a
+  # corner's mismatch sample, or a corner's 3-sigma statistic)
+  sed -nE 's/^row ([^,]*), (met|missed) on the schematic: ([^ ]*) ([^ ]*) .* at ([a-z0-9_]+( sample [0-9]+)?)(, [^;]*)?(; (.*))?$/\1,\5,\3,\4,\9/p' \
     $out/$b.log >> $out/worst.csv
   # a row with no figure (a run that failed) is listed too, with signoff's count
   sed -nE 's/^row ([^,]*), not measured: ([0-9]+ of [0-9]+ runs gave no value).*/\1,,not measured,,\2/p' \

@@ -52,14 +52,17 @@ The four techniques of the plan are in this cut: the OTRA's ground is the
 buffer's output (REF = OUT), so R1 carries no signal at DC; Rs is rppd while R1
 and R2 are rhigh; R2 is netlisted as its 25 units, a line, with CL sized on it;
 and the ports carry no quiescent current (charge amplifiers: Cf = 20 pF). Each
-port's DC is set by the same designed element (note 34): a bias-set
-pseudo-resistor, an NMOS on the port in series with a PMOS on its amplifier's
-output, whose gates a generator referenced to REF holds a replica's Vgs above and
-below the port, about 4 pS near 0 V at every corner (a 0.03 Hz corner with CF),
-with the old diode pairs beside it as a guide beyond the signal swing.
-doc/design-notes.md says where the cut departs from the plan and why (no guard
-well, RC in series with Cs, the body dummy CD, the ports' DC path, the output
-driver).
+port's DC is set by the same designed element (notes 34 and 37): a bias-set
+pseudo-resistor, two PMOS in series from the port to its amplifier's output with
+their wells on that output, whose gate a generator referenced to REF holds a
+replica's Vsg below the port, 4 to 6 pS near 0 V at tt and ss, 0 C (a corner near
+0.05 Hz with CF), with diode pairs beside it as a guide beyond the signal swing (at
+ff, 70 C the guide sets 0.12 nS, 0.9 Hz; on both ports alike, so Ceq holds). For
+about 25 ms after the bias arrives, equal switches across CFP and CFN, set by a
+replica to about 100 MOhm, drain whatever charge a supply ramp or a late bias left on
+the ports (note 37); then they are off for good. doc/design-notes.md says where the
+cut departs from the plan and why (no guard well, RC in series with Cs, the body dummy
+CD, the ports' DC path and reset, the output driver).
 
 ## Results
 

@@ -844,3 +844,73 @@ Cost: 14 internal nodes in the model; the bench takes about 30 s a corner (23 s 
 and needs numpy (.ci/run installs it). Not run: `signoff run` whole, the clean-clone
 .ci/run, `make datasheet` (doc/datasheet.md still holds the old model's parameters) and
 the planted faults on the new bench.
+
+## 37. The ports' charge reset at start-up, and a DC path with no junction on the port (op_default, startup_ports)
+
+What failed: op_default, the operating point with ngspice's defaults against the state
+100 ms after a supply ramp, stayed at 91.8 / 53.2 / 97.2 mV (tt / slow_cold / fast_hot,
+.ci/run 2026-12-26) after four attempts (notes 34, 35; doc/attempts/opdefault_*.md), and
+startup_ports missed at four crossings (112 to 189 mV, make crossings 2026-12-26): a
+supply ramp or a late bias leaves common-mode charge on CFP and CFN that only the
+0.03 Hz DC path removes. A fifth look (plain ngspice on the schematic chain, decks
+derived from the op_default bench, build/scratch, not committed) found a second cause:
+at ss, 0 C the operating point itself had VP - P = +5.8 mV and VN - N = +5.7 mV, set by
+the n+ junction of the element's NMOS (MQNP) on P leaking to the substrate, about 20 fA
+against the element's 3 pS (with MQNP's body tied to P, an operating-point-only check,
+2.6 mV). A reset that lands VP = P would still have missed by that.
+Fix (cells/kuscap_otra.sch, layout/otra.tcl):
+- The DC path: both devices PMOS, 1u/10u, MQAP on P and MQBP on VP (MQAN, MQBN on N),
+  gate GP, wells on VP (VN): every junction on P and on the middle node has VP - P
+  across it, near 0 V. The GN generator (MLTA..MLTS, 120 nA) is gone; MLUA, MLUB, MLUC
+  have their wells on their own sources, as the element's devices, so the replica ratio
+  holds without body effect (with the wells on VDD the replica's body effect put GP
+  0.93 V below REF at ss, 0 C, the element nearly a short, O 35 mV above CX). One port's
+  path alone (DC sweeps, ideal generator currents, VP - P from -0.3 to +0.3 V): 18.6,
+  17.1 and 128 pS near 0 V at tt, ss 0 C and ff 70 C (the guide sets the last, as in
+  note 34), corners near 0.15, 0.14 and 1.0 Hz with CF, on both ports alike; at -0.3 /
+  +0.3 V -127 / +707 pA (tt), -83 / +1238 pA (ss 0 C), -2.1 nA / +471 pA (ff 70 C).
+  The length: 1u/4u gave 47 pS at tt (a 0.37 Hz corner); 1u/40u (5.8 and 4.2 pS) left
+  the operating point at ss, 0 C with VP - P = 6.5 mV on the extracted core (the
+  resistors' substrate terminals draw tens of fA from P and N, on both ports alike), and
+  op_default read 7.0 mV there (signoff run, 2026-12-26); in the same operating-point
+  deck 1u/20u gave 2.7 mV and 1u/10u 0.94 mV.
+- The reset: for about 25 ms after the bias arrives, MSP and MSN (PMOS 1u/4u, wells on
+  VP and VN) put the same resistance across CFP and CFN. Their gate G is GR, the gate of
+  a replica diode MGR (1u/4u, source and well on REF) at MIR's 0.3 nA, so each switch is
+  a resistor of the order of 100 MOhm near 0 V whatever the corner; then RB falls, the
+  pass MGP opens and MGK holds G at VDD. The timer: MTA (40 nA from IB), the diode MTB,
+  MTC (about 0.1 nA) discharging CT (1.35 pF MIM from T to VDD, drawn 60u x 15u in its
+  row), two inverters (MI1P/MI1N long, MI2P/MI2N). At DC: T at VSS, Y at VDD, RB at VSS, G
+  at VDD, every node of the reset on a strong path. The timer starts only when the bias
+  is there, so a late bias gets its own 25 ms.
+Why the ports together: a switch across CFP alone made the OTRA emulate a
+frequency-dependent negative resistor (a resistive P port and an integrating N port give
+O - REF proportional to s^2), and the chain oscillated rail to rail during the reset (O
+from 0.04 to 3.29 V, about 3 ms a period, at tt; switches 1u/1u to 1u/64u alike); on the
+release VP - P was left between -150 and +380 mV. With equal switches on both ports the
+OTRA still emulates its capacitor (only the ports' equality matters), and what is left at
+the release is O's offset during the reset, the gain stage's offset times R2/Rsw, moved
+onto CX: with the switches' gates at VDD (1u/64u) O sat 27 mV above CX and VP - P was
+left at -6.2 mV (1u/4u: -150 mV); hence the replica-set gate, Rsw near R2.
+Tried on the way (same scratch decks):
+- the replica's diode straight on G with its well on REF: once G went to VDD, its p+
+  forward-biased into that well, G sat at 2.77 V and VP and VN climbed together at
+  0.9 V/s at ss, 0 C: MGR now sits behind the pass MGP and stays biased;
+- a PMOS pass (gate Y): its channel sits near 1 V, too weak at ss, 0 C (the following
+  ramp left 10.7 mV): the NMOS pass MGP, gate RB;
+- CT as a MOS capacitor: the hv gate oxide gives 0.56 fF/um2 (.ac of the device), a
+  third of the MIM's; a PMOS one (gate T, well VDD) is in depletion at the ramp, T
+  started at 2.1 V at ss and the reset ended after 5 ms; an NMOS one charged by a PMOS
+  copy lost the operating point at ss, 0 C with ngspice's defaults: the MIM stays.
+- MIR 1u/2u (1.25 nA): the reset left VP - P at -1.2 mV (O 3.7 mV above CX at ss, 0 C);
+  1u/8u (0.3 nA) puts the switches nearer R2.
+- A run with every fixture stripped of its guesses and options (signoff run, extracted
+  core, stopped after the offset bench): 9 of the 30 offset samples at tt fell back to
+  ngspice's transient operating point (out_mv 17.7 and 18.7 mV among them): the
+  fixtures keep benches/guesses.spice; op_default, step and the design runs do without.
+Seen on the way: what sets VP - P at the operating point is a balance of tens of fA
+against the DC path's conductance (6.5, 2.7 and 0.94 mV at ss, 0 C for 1u/40u, 1u/20u,
+1u/10u, extracted core), and ngspice finds it only to its tolerance there: the same deck
+with reltol 1e-4 read 8.3 mV for 1u/40u, and with reltol 1e-5 and abstol 1e-16 it found
+no operating point. The reset lands at VP = P; op_default compares that with the
+operating point, so the DC path's conductance, not the reset, sets its floor.
