@@ -346,14 +346,15 @@ C {devices/lab_pin.sym} 1820 1220 0 1 {name=l1019 lab=Y}
 C {devices/lab_pin.sym} 1780 1250 0 0 {name=l1020 lab=T}
 C {devices/lab_pin.sym} 1820 1280 0 1 {name=l1021 lab=VSS}
 C {devices/lab_pin.sym} 1820 1250 0 1 {name=l1022 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1250 0 0 {name=MI2P l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MI2P 1u/1u and MI2N 1u/1u: RB, high while the reset is on} 2140 1200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1250 0 0 {name=MI2P l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MI2P 1u/10u and MI2N 1u/10u: RB, high while the reset is on; long, as MGP and MGK, so that the release edge
+takes microseconds: with 1u/1u devices the start-up bench's transient stopped on it at ss, 0 C (timestep too small)} 2140 1200 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2120 1220 0 1 {name=l1023 lab=VDD}
 C {devices/lab_pin.sym} 2080 1250 0 0 {name=l1024 lab=Y}
 C {devices/lab_pin.sym} 2120 1280 0 1 {name=l1025 lab=RB}
 C {devices/lab_pin.sym} 2120 1250 0 1 {name=l1026 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1250 0 0 {name=MI2N l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MI2N 1u/1u: see MI2P} 2440 1200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1250 0 0 {name=MI2N l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MI2N 1u/10u: see MI2P} 2440 1200 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2420 1220 0 1 {name=l1027 lab=RB}
 C {devices/lab_pin.sym} 2380 1250 0 0 {name=l1028 lab=Y}
 C {devices/lab_pin.sym} 2420 1280 0 1 {name=l1029 lab=VSS}
@@ -370,14 +371,14 @@ C {devices/lab_pin.sym} 1820 1420 0 1 {name=l1035 lab=REF}
 C {devices/lab_pin.sym} 1780 1450 0 0 {name=l1036 lab=GR}
 C {devices/lab_pin.sym} 1820 1480 0 1 {name=l1037 lab=GR}
 C {devices/lab_pin.sym} 1820 1450 0 1 {name=l1038 lab=REF}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1450 0 0 {name=MGP l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MGP 1u/1u: passes GR to G while RB is high (NMOS: GR sits near 1 V, where a PMOS pass was too weak at ss, 0 C)} 2140 1400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1450 0 0 {name=MGP l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MGP 1u/4u: passes GR to G while RB is high (NMOS: GR sits near 1 V, where a PMOS pass was too weak at ss, 0 C)} 2140 1400 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2120 1420 0 1 {name=l1039 lab=G}
 C {devices/lab_pin.sym} 2080 1450 0 0 {name=l1040 lab=RB}
 C {devices/lab_pin.sym} 2120 1480 0 1 {name=l1041 lab=GR}
 C {devices/lab_pin.sym} 2120 1450 0 1 {name=l1042 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1450 0 0 {name=MGK l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MGK 1u/1u: holds G at VDD once RB is low: the switches off} 2440 1400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1450 0 0 {name=MGK l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MGK 1u/4u: holds G at VDD once RB is low: the switches off} 2440 1400 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2420 1420 0 1 {name=l1043 lab=VDD}
 C {devices/lab_pin.sym} 2380 1450 0 0 {name=l1044 lab=RB}
 C {devices/lab_pin.sym} 2420 1480 0 1 {name=l1045 lab=G}

@@ -81,8 +81,8 @@ set rows [list \
     [list [mosdev MTA p 1 20 VDD {VDD TA1} IB_OTRA] [mosdev MTB n 16 1 VSS {VSS TA1} TA1] \
           [mosdev MTC n 1 96 VSS {VSS T} TA1]] \
     [list [mosdev MI1P p 1 20 VDD {VDD Y} T] [mosdev MI1N n 1 20 VSS {VSS Y} T] \
-          [mosdev MI2P p 1 1 VDD {VDD RB} Y] [mosdev MI2N n 1 1 VSS {VSS RB} Y] \
-          [mosdev MGP n 1 1 VSS {GR G} RB] [mosdev MGK p 1 1 VDD {VDD G} RB] [mosdev CT m 21 60 VDD {VDD} T]]] \
+          [mosdev MI2P p 1 10 VDD {VDD RB} Y] [mosdev MI2N n 1 10 VSS {VSS RB} Y] \
+          [mosdev MGP n 1 4 VSS {GR G} RB] [mosdev MGK p 1 4 VDD {VDD G} RB] [mosdev CT m 21 60 VDD {VDD} T]]] \
   [list \
     [list [mosdev M7 p 2 8 VDD {VDD D5} D5] [mosdev MTP p 5 4 VDD {VDD CSP VDD CSP VDD} {IB_OTRA IB_OTRA IB_OTRA IB_OTRA}] \
           [mosdev MB0 p 5 4 VDD {VDD IB_OTRA} IB_OTRA] \
