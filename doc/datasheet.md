@@ -9,7 +9,7 @@ and a buffer it is a first-order low-pass filter of about 155 Hz for an ECG chan
 Every figure below names its source: the extracted core (kuscap_core extracted from
 its Magic layout, the blocks outside it as schematics: buffer, bias, Rs, the output
 pole and the output driver), or the Verilog-A model (model/kuscap.va), and the run that made it.
-Last verdict of `signoff run signoff/kuscap.toml`: SIGNOFF OPEN.
+Last verdict of `signoff run signoff/kuscap.toml`: SIGNOFF PASS.
 
 ## Pins
 
@@ -57,34 +57,35 @@ Unmet rows are listed in signoff/pending with their reasons.
 | row | figure | limit | min | typ (tt) | max | corners | mismatch samples | met | source |
 |---|---|---|---|---|---|---|---|---|---|
 | corner | ac.corner_hz | 110 to 230 Hz | 123.9 | 153.4 | 193.4 | tt slow_cold fast_hot |  | yes | extracted core |
-| passband_loss | ac.loss_10hz_db | ≤ 0.5 dB | 0.01309 | 0.01879 | 0.02811 | tt slow_cold fast_hot |  | yes | extracted core |
-| attenuation | ac.atten_2k_db | ≥ 17 dB | 24.22 | 27.22 | 29.17 | tt slow_cold fast_hot |  | yes | extracted core |
-| noise | noise.out_uv | ≤ 10 uV | 7.144 | 7.793 | 7.793 | tt slow_cold |  | yes | extracted core |
-| noise_stretch | noise.out_uv | ≤ 6 uV | 7.144 | 7.793 | 7.793 | tt slow_cold |  | no (stretch) | extracted core |
-| thd | thd.thd_db | ≤ -46 dB | -89.28 | -89.28 | -74.37 | tt slow_cold fast_hot |  | yes | extracted core |
-| offset | offset.out_mv | -20 to 20 mV |  |  |  |  | mean ± 3 sigma -0.5731 to 0.9304 (30 samples) | yes | extracted core |
-| supply | supply.idd_ua | ≤ 40 uA | 31.56 | 31.56 | 31.56 | tt |  | yes | extracted core |
-| corner_mismatch | ac.corner_hz | 150 to 170 Hz |  |  |  |  | 153.1 to 153.7 (30) | yes (stretch) | extracted core |
+| passband_loss | ac.loss_10hz_db | ≤ 0.5 dB | 0.01307 | 0.01874 | 0.02802 | tt slow_cold fast_hot |  | yes | extracted core |
+| attenuation | ac.atten_2k_db | ≥ 17 dB | 24.22 | 27.22 | 29.18 | tt slow_cold fast_hot |  | yes | extracted core |
+| noise | noise.out_uv | ≤ 10 uV | 7.149 | 7.799 | 7.799 | tt slow_cold |  | yes | extracted core |
+| noise_stretch | noise.out_uv | ≤ 6 uV | 7.149 | 7.799 | 7.799 | tt slow_cold |  | no (stretch) | extracted core |
+| thd | thd.thd_db | ≤ -46 dB | -91.09 | -90.96 | -77.78 | tt slow_cold fast_hot |  | yes | extracted core |
+| offset | offset.out_mv | -20 to 20 mV |  |  |  |  | mean ± 3 sigma -0.5541 to 0.8207 (30 samples) | yes | extracted core |
+| supply | supply.idd_ua | ≤ 40 uA | 31.52 | 31.52 | 31.52 | tt |  | yes | extracted core |
+| corner_mismatch | ac.corner_hz | 150 to 170 Hz |  |  |  |  | 152.9 to 153.6 (30) | yes (stretch) | extracted core |
 | function_typ | ceq.ceq_nf | 1.9 to 2.1 nF | 2.014 | 2.014 | 2.014 | tt |  | yes | extracted core |
-| function | ceq.ceq_nf | 1.7 to 2.3 nF | 1.794 | 2.014 | 2.235 | tt slow_cold fast_hot |  | yes | extracted core |
-| otra_pm | otra_loop.pm_deg | ≥ 45 deg | 55.9 | 70.44 | 81.07 | tt slow_cold fast_hot |  | yes | extracted core |
+| function | ceq.ceq_nf | 1.7 to 2.3 nF | 1.793 | 2.014 | 2.235 | tt slow_cold fast_hot |  | yes | extracted core |
+| otra_pm | otra_loop.pm_deg | ≥ 45 deg | 55.88 | 70.43 | 81.08 | tt slow_cold fast_hot |  | yes | extracted core |
 | buffer_pm | buffer_loop.pm_deg | ≥ 45 deg | 63.98 | 68.27 | 72.31 | tt slow_cold fast_hot |  | yes | extracted core |
-| startup | startup.settle_ms | ≤ 50 ms | 9.482 | 9.965 | 11.08 | tt slow_cold fast_hot |  | yes | extracted core |
-| model_corner | model.corner_err_pct | -5 to 5 % | 0.02316 | 0.0406 | 0.05635 | tt slow_cold fast_hot |  | yes | model (against the extracted core) |
-| model_ecg | model.ecg_err_pct | ≤ 2 % | 0.3371 | 0.4112 | 0.4397 | tt slow_cold fast_hot |  | yes | model (against the extracted core) |
-| thd_mismatch | thd.thd_db | ≤ -46 dB |  |  |  |  | -88.49 to -69.96 (30) | yes | extracted core |
-| startup_state | startup.state_err_mv | ≤ 5 mV | 0.01382 | 0.03631 | 0.0552 | tt slow_cold fast_hot |  | yes | extracted core |
-| startup_supply | startup.idd_err_pct | ≤ 5 % | 0.002845 | 0.004378 | 0.004378 | tt slow_cold fast_hot |  | yes | extracted core |
-| stopband | ac.stop_db | ≥ 17 dB | 24.22 | 27.22 | 29.17 | tt slow_cold fast_hot |  | yes | extracted core |
+| startup | startup.settle_ms | ≤ 50 ms | 9.216 | 9.928 | 10.49 | tt slow_cold fast_hot |  | yes | extracted core |
+| model_corner | model.corner_err_pct | -5 to 5 % | -1.164 | -0.8524 | -0.4467 | tt slow_cold fast_hot |  | yes | model (against the extracted core) |
+| model_ecg | model.ecg_err_pct | ≤ 2 % | 0.2468 | 0.3367 | 0.4138 | tt slow_cold fast_hot |  | yes | model (against the extracted core) |
+| thd_mismatch | thd.thd_db | ≤ -46 dB |  |  |  |  | -87.36 to -64.98 (30) | yes | extracted core |
+| startup_state | startup.state_err_mv | ≤ 5 mV | 0.002591 | 0.005516 | 0.008066 | tt slow_cold fast_hot |  | yes | extracted core |
+| startup_supply | startup.idd_err_pct | ≤ 5 % | 1.82e-05 | 1.82e-05 | 5.809e-05 | tt slow_cold fast_hot |  | yes | extracted core |
+| stopband | ac.stop_db | ≥ 17 dB | 24.22 | 27.22 | 29.18 | tt slow_cold fast_hot |  | yes | extracted core |
 | noise_wideband | noise.out_wide_uv | ≤ 29 uV | 73.57 | 78.51 | 78.51 | tt slow_cold |  | no (stretch) | extracted core |
-| step_tail | step.tail_mv | ≥ 150 mV | 200.8 | 431.8 | 732.2 | tt slow_cold fast_hot |  | yes | extracted core |
-| ripple | ripple.vss_rej_db | ≥ 40 dB | 42.72 | 49.6 | 54.88 | tt slow_cold fast_hot |  | yes | extracted core |
-| port_p_pm | port_p_loop.pm_deg | ≥ 45 deg | 63.18 | 65.13 | 65.13 | tt slow_cold fast_hot |  | yes | extracted core |
-| port_n_pm | port_n_loop.pm_deg | ≥ 45 deg | 51.36 | 52.95 | 54.35 | tt slow_cold fast_hot |  | yes | extracted core |
-| startup_ports | startup.port_err_mv | ≤ 100 mV | 41.75 | 93.94 | 97.12 | tt slow_cold fast_hot |  | yes | extracted core |
-| noise_hot | noise.out_uv | ≤ 10 uV | 9.176 |  | 9.176 | fast_hot |  | yes | extracted core |
+| step_tail | step.tail_mv | ≥ 150 mV | 230.9 | 436.1 | 732.7 | tt slow_cold fast_hot |  | yes | extracted core |
+| ripple | ripple.vss_rej_db | ≥ 40 dB | 42.77 | 49.71 | 54.76 | tt slow_cold fast_hot |  | yes | extracted core |
+| port_p_pm | port_p_loop.pm_deg | ≥ 45 deg | 62.65 | 64.38 | 64.58 | tt slow_cold fast_hot |  | yes | extracted core |
+| port_n_pm | port_n_loop.pm_deg | ≥ 45 deg | 51.29 | 52.88 | 54.34 | tt slow_cold fast_hot |  | yes | extracted core |
+| startup_ports | startup.port_err_mv | ≤ 100 mV | 0.263 | 0.9038 | 0.9038 | tt slow_cold fast_hot |  | yes | extracted core |
+| noise_hot | noise.out_uv | ≤ 10 uV | 9.184 |  | 9.184 | fast_hot |  | yes | extracted core |
 | sampler | sampler.err_mv | ≤ 0.5 mV | 0.215 | 0.262 | 0.346 | tt slow_cold fast_hot |  | yes | extracted core |
-| op_default | op_default.err_mv | ≤ 5 mV | 53.17 | 91.83 | 97.17 | tt slow_cold fast_hot |  | no | extracted core |
+| model_ac | model.model_ac_db | ≤ 2 dB | 0.9323 | 0.9323 | 1.009 | tt slow_cold fast_hot |  | yes | model (against the extracted core) |
+| op_default | op_default.err_mv | ≤ 5 mV | 0.02925 | 0.7269 | 2.883 | tt slow_cold fast_hot |  | yes | extracted core |
 
 The drawn core's own configuration (signoff run signoff/kuscap_core.toml,
 build/signoff/kuscap_core/): DRC and LVS are its checks; its one row:
@@ -98,7 +99,7 @@ build/signoff/kuscap_core/): DRC and LVS are its checks; its one row:
 ![response](plots/response.png)
 
 Response of OUT over the source at the three corners (corners read by
-tools/corner.py from each run's ac_out.txt: 153.4, 123.9 and 193.3 Hz)
+tools/corner.py from each run's ac_out.txt: 153.4, 123.9 and 193.4 Hz)
 and the 30 mismatch samples at tt; source: extracted core, ac bench of the
 signoff run.
 
@@ -116,38 +117,54 @@ corner; source: model, the model bench of the signoff run.
 
 ### The model's parameters at each corner (model bench, tools/model_bench.py)
 
-Fitted from short runs of the extracted core and the blocks at that corner, then the
-model run in the same fixture (model_corner and model_ecg are the rows above).
-gp_ns and rf_kohm are printed as fitted; the model takes gp at 0 where the fit is
-negative. offset_mv is OUT over IN, drv_offset_mv the output driver's share of it
+Fitted from short runs of the extracted core and the blocks at that corner (none from
+OUT's response or the chain's corner), then the model run in the same fixture
+(model_corner, model_ecg and model_ac are the rows above; design note 36). gp_ns is
+carried with its sign; rf_kohm is the emulated capacitor's series resistance and
+fade_khz, fade_q its fade's pole pair, both from the fitted sections of model/kuscap.va;
+r1_mohm is the R1 path that the emulated capacitor tends to above the fade. model_ac_db
+is the largest gap between the model's and the transistors' response from 0.5 Hz to
+1 MHz (at model_ac_hz), model_phase_deg the largest phase gap there, and
+ecg_vs_transistors_pct the ECG record through the model against the same record through
+the transistors' own .ac. offset_mv is OUT over IN, drv_offset_mv the output driver's share of it
 (OUT over the output pole's node PO). noise_uv is the transistors' OUT noise from 0.5
 to 250 Hz, drv_noise_uv the output driver's devices' share of it, model_noise_uv the
 model's with the fitted noise currents and the driver's fitted noise voltage.
 
 | parameter | unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| ceq_nf | nF | 2.019 | 2.239 | 1.798 |
-| gp_ns | nS | 0.2805 | 0.2005 | 0.3327 |
-| rf_kohm | kOhm | 13.79 | 25.42 | 4.917 |
-| rs_kohm | kOhm | 487.5 | 533.9 | 442.3 |
+| ceq_nf | nF | 2.004 | 2.225 | 1.784 |
+| gp_ns | nS | 0.2775 | 0.1988 | 0.3168 |
+| rf_kohm | kOhm | 19.52 | 28.91 | 11.29 |
+| r1_mohm | MOhm | 1.495 | 1.988 | 1.014 |
+| fade_khz | kHz | 3.815 | 3.503 | 4.512 |
+| fade_q |  | 1.248 | 0.8621 | 2.086 |
+| cpar_pf | pF | 8.856 | 9.023 | 8.694 |
+| rs_kohm | kOhm | 487.4 | 533.8 | 442.2 |
+| cbs_pf | pF | 0.5428 | 0.5427 | 0.5428 |
 | ro_mohm | MOhm | 1.499 | 1.993 | 1.017 |
 | co_pf | pF | 50.07 | 55.05 | 45.09 |
-| offset_mv | mV | 0.1877 | 0.2091 | 0.1479 |
+| cdi_pf | pF | 2.847 | 2.897 | 2.811 |
+| offset_mv | mV | 0.1874 | 0.21 | 0.1477 |
 | drv_offset_mv | mV | 0.3076 | 0.298 | 0.3441 |
-| idd_ua | uA | 30.56 | 30.49 | 30.65 |
+| idd_ua | uA | 30.52 | 30.45 | 30.6 |
 | vib_v | V | 0.6577 | 0.727 | 0.5708 |
 | rib_kohm | kOhm | 117 | 114.5 | 123.4 |
-| inw_fa | fA/rtHz | 1173 | 1013 | 1474 |
-| infl_fa | fA/rtHz at 1 Hz | 0 | 0 | 751.3 |
+| inw_fa | fA/rtHz | 1177 | 1016 | 1480 |
+| infl_fa | fA/rtHz at 1 Hz | 0 | 0 | 693.3 |
 | vnw_nv | nV/rtHz | 28.21 | 26.24 | 31.61 |
 | vnfl_nv | nV/rtHz at 1 Hz | 581.7 | 569.4 | 609.8 |
-| t_corner_hz | Hz | 153.4 | 123.9 | 193.3 |
-| m_corner_hz | Hz | 153.4 | 124 | 193.4 |
-| corner_err_pct | % | 0.0406 | 0.05635 | 0.02316 |
-| ecg_err_pct | % | 0.4112 | 0.4397 | 0.3371 |
+| t_corner_hz | Hz | 153.4 | 123.9 | 193.4 |
+| m_corner_hz | Hz | 152.1 | 123.3 | 191.1 |
+| corner_err_pct | % | -0.8524 | -0.4467 | -1.164 |
+| ecg_err_pct | % | 0.3367 | 0.4138 | 0.2468 |
+| model_ac_db | dB | 0.9323 | 0.9702 | 1.009 |
+| model_ac_hz | Hz | 8.318e+05 | 8.318e+05 | 2512 |
+| model_phase_deg | deg | 4.134 | 3.475 | 6.214 |
+| ecg_vs_transistors_pct | % | 0.04775 | 0.04065 | 0.03942 |
 | drv_noise_uv | uV | 1.532 | 1.492 | 1.619 |
-| noise_uv | uV | 7.793 | 7.144 | 9.176 |
-| model_noise_uv | uV | 7.82 | 7.157 | 9.203 |
+| noise_uv | uV | 7.799 | 7.149 | 9.184 |
+| model_noise_uv | uV | 7.826 | 7.161 | 9.211 |
 
 ## Supply rejection (psrr bench, extracted core, `signoff sim` by make datasheet)
 
@@ -156,20 +173,20 @@ row holds it.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| psrr_50hz_db | -58.25 | -57.6 | -59.05 |
-| psrr_1khz_db | -44.81 | -44.9 | -44.5 |
-| psrr_100khz_db | -24.55 | -23.49 | -26.64 |
-| psrr_worst_db | -0.3781 | -0.9091 | 0.2205 |
+| psrr_50hz_db | -58.42 | -57.75 | -59.18 |
+| psrr_1khz_db | -44.84 | -44.92 | -44.54 |
+| psrr_100khz_db | -24.56 | -23.49 | -26.65 |
+| psrr_worst_db | -0.3781 | -0.909 | 0.2206 |
 | psrr_worst_hz | 1e+06 | 1.122e+06 | 1e+06 |
 
 Ground ripple (VSS against VREF) is the project row `ripple` above.
 
 ## Area and current
 
-- Core area: 235804 um² (kuscap_core.area_um2, signoff run of kuscap_core.toml, from
-  the drawn layout); its extracted wiring capacitance 11827 fF. The blocks outside
+- Core area: 262358 um² (kuscap_core.area_um2, signoff run of kuscap_core.toml, from
+  the drawn layout); its extracted wiring capacitance 11947 fF. The blocks outside
   the core (buffer, bias, Rs, output pole with its 50 pF) are not drawn yet.
-- Supply current at tt: 31.56 uA, the bench's 1 uA bias included (supply row).
+- Supply current at tt: 31.52 uA, the bench's 1 uA bias included (supply row).
 
 ## Mismatch, crossings and review runs
 

@@ -904,6 +904,12 @@ Tried on the way (same scratch decks):
   copy lost the operating point at ss, 0 C with ngspice's defaults: the MIM stays.
 - MIR 1u/2u (1.25 nA): the reset left VP - P at -1.2 mV (O 3.7 mV above CX at ss, 0 C);
   1u/8u (0.3 nA) puts the switches nearer R2.
+- MI2P, MI2N, MGP and MGK 1u/1u: the release edge took nanoseconds, and the start-up
+  bench's late ramp stopped on it at slow_cold (ngspice: timestep too small at 25.84 ms,
+  "trouble with node ibias"; signoff sim of the crossings' startup bench); with MI2P/MI2N
+  1u/10u and MGP/MGK 1u/4u the same deck (its extracted netlist edited) ran through, and
+  the redrawn core meets the start-up rows there (signoff sim: settle 10.49 ms, ports
+  0.58 mV).
 - A run with every fixture stripped of its guesses and options (signoff run, extracted
   core, stopped after the offset bench): 9 of the 30 offset samples at tt fell back to
   ngspice's transient operating point (out_mv 17.7 and 18.7 mV among them): the
@@ -914,3 +920,24 @@ against the DC path's conductance (6.5, 2.7 and 0.94 mV at ss, 0 C for 1u/40u, 1
 with reltol 1e-4 read 8.3 mV for 1u/40u, and with reltol 1e-5 and abstol 1e-16 it found
 no operating point. The reset lands at VP = P; op_default compares that with the
 operating point, so the DC path's conductance, not the reset, sets its floor.
+Figures (.ci/run on a clean clone at f776f0a, 2026-12-26, extracted core; tt / slow_cold
+/ fast_hot): op_default 0.73 / 2.88 / 0.03 mV (limit 5; 91.8 / 53.2 / 97.2 before);
+startup_ports 0.90 / 0.58 / 0.26 mV (93.9 / 41.7 / 97.1 before), startup 9.9 / 10.5 /
+9.2 ms (the late ramp); step_tail 436 / 231 / 733 mV; THD -91.0 / -91.1 / -77.8 dB (-74.4
+at fast_hot before); Ceq at 1 Hz 2.017 / 2.237 / 1.822 nF and at 0.5 Hz 2.028 / 2.242 /
+1.837 nF, gp at 1 Hz +0.28 / +0.20 / +0.32 nS; noise 7.80 / 7.15 uV, noise_hot 9.18 uV;
+offset -0.55 to +0.82 mV (mean +- 3 sigma, 30 samples); otra_pm 70.4 / 81.1 / 55.9 deg,
+port_n_pm 52.9 / 54.3 / 51.3 deg; both configurations SIGNOFF PASS. The startup bench at
+the eight crossings (signoff sim of sweeps/crossings.toml, outside CI): startup_ports 0.26
+to 1.00 mV and settle at most 11.1 ms at ten of the eleven corners, but at ss, 0 C, 3.6 V the following ramp stopped at 25.56 ms, the
+reset's release (timestep too small, "trouble with node ibias"), as at slow_cold before
+the softer edges: listed in signoff/pending (crossings). On the schematic core (make
+prelayout) op_default at tt stopped the same way at 22.04 ms (review-R9).
+Cost: 14 devices added (MSP, MSN, MTA, MTB, MTC, CT, MI1P, MI1N, MI2P, MI2N, MIR, MGR,
+MGP, MGK) and 5 removed (MLTA..MLTS); the core 262,360 um2 in signoff's figure (the
+clean-clone run; 235,800 before this note), 23 um taller and 31 um wider: three rows in
+place of two, the timer's MIM in its row, and two more trunks in the channel (GR, TA1,
+T, Y, RB, UB and G against TA, TB, GN, UA, UB); current: MTA's 40 nA, MIR's 0.3 nA and MTC's 0.1 nA against
+the GN generator's 120 nA, and about a microamp through MI1P/MI1N for some milliseconds
+once at start-up; noise: the element's 4kTG is 0.55 fA/rtHz at 18.6 pS (R2: 10 fA/rtHz),
+the off switches none (noise 7.80 uV at tt against 7.79 before).
