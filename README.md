@@ -308,7 +308,7 @@ schematic's network and the extracted core, DR6 and DR7 the extracted core.
 | DR1 | class-A ports too noisy | `make dr1` (schematic core, plain ngspice, no operating-point guesses or solver options): the OTRA's port current noise at 1, 10, 100 Hz: 4.05, 1.67, 3.39 fA/√Hz alone at tt and 3.91, 1.63, 3.50 alone at slow_cold (benches/design/dr1_otra_noise.sp; the OTRA alone now solves at slow_cold, with the ports' bias-set DC path); in the chain of benches/fixture.spice 4.05, 1.68, 3.45 at tt and 2.97, 1.48, 3.56 at slow_cold (benches/design/dr1_chain.sp) | closed (goal 4.5 fA/√Hz): charge-amplifier ports with no quiescent current, pairs 480u/8u and mirrors 16u/40u (note 28; 11.5 fA/√Hz at 1 Hz before) |
 | DR2 | port voltage noise missing from the budget | `make dr2` (benches/noise.sp on the schematic core, plain ngspice, no guesses or solver options): each port's share of the output noise, its amplifier (MT, M1 to M4) with its DC path (MRA to MRD, MQN, MQP): 1.11 uV (P), 0.76 uV (N) at slow_cold, 1.10 and 0.83 uV at tt; the shared gate generator ML* 34 pV (slow_cold) and 32 pV (tt); all three together 1.35 uV at slow_cold, 1.38 uV at tt (in-band output noise 7.13 and 7.78 uV) | closed (goal 2 uV at slow_cold; 2.54 uV from P before note 28) |
 | DR3 | the loop flat at high frequency | otra_loop, buffer_loop and the port loop benches (whole chain); `make dr3` (schematic core at tt, the chain of benches/fixture.spice, no guesses): 10 mV step, overshoot 0 % at OUT and 0.01 % at O, no crossing of O's ±0.1 mV band (no ringing); Re Y(CX) | open after three recorded attempts (note 29): Re Y(CX) reaches −8.49 uS near 562 kHz (goal ≥ 0 from 1 Hz to 10 MHz; Ceq 2.01 nF at 1 Hz); it does not reach OUT (stopband row met); margins met at every corner |
-| DR4 | one lumped R2 hides the line | `make dr4`: I(N)/V(O)·R2 up to 200 Hz within −0.22 % and −0.01 deg on the schematic's kuscap_net (at 2 kHz +1.12 %, +7.29 deg); on the extracted core (every other port held) ngspice's defaults find no operating point since the ports' bias-set DC path (dynamic gmin, true gmin and source stepping fail, then the transient operating point), so the run fails and gives no figure | closed at tt on the schematic (goal ±1 %, ±1 deg); open on the extracted core: its deck found no operating point without solver options on the circuit of note 34 (not rerun on note 37's) |
+| DR4 | one lumped R2 hides the line | `make dr4`: I(N)/V(O)·R2 up to 200 Hz within −0.22 % and −0.01 deg on the schematic's kuscap_net (at 2 kHz +1.12 %, +7.29 deg); on the extracted core (every other port held) ngspice's defaults find no operating point since the ports' bias-set DC path (dynamic gmin, true gmin and source stepping fail, then the transient operating point), so the run fails and gives no figure | closed at tt on the schematic (goal ±1 %, ±1 deg); open on the extracted core: its deck finds no operating point without solver options (on the circuit of note 34, and again on note 37's: `make dr4`, 2026-12-26) |
 | DR5 | the buffer's load is not 5 pF | buffer_loop with the whole network, REF's buffer and OUT's driver: 64.0 deg worst (fast_hot, the driver's loop, extracted core, .ci/run 2026-12-26) | closed: no guard well; the buffer drives REF and the output pole, the driver OUT |
 | DR6 | 30 samples misread the offset | `make offset300`: 300 samples at tt, extracted core (2026-12-26, on the circuit of note 34) | closed on the restated test (review R10) on the circuit of note 34 (not rerun on note 37's): every sample's operating point solved; mean +0.185 mV, σ 0.240 mV, mean ± 3σ −0.53 to +0.90 mV against ±20 mV; the sign-off row's 30 samples (the first 30 of the 300, the same seeds) give σ 0.251 mV, 1.05 times the 300-sample σ, inside 0.74 to 1.26 |
 | DR7 | noise hot with bcs passives | project row noise_hot: 9.18 uV at fast_hot (extracted core, .ci/run 2026-12-26) | closed (10 uV limit) |
