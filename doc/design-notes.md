@@ -932,7 +932,11 @@ the eight crossings (signoff sim of sweeps/crossings.toml, outside CI): startup_
 to 1.00 mV and settle at most 11.1 ms at ten of the eleven corners, but at ss, 0 C, 3.6 V the following ramp stopped at 25.56 ms, the
 reset's release (timestep too small, "trouble with node ibias"), as at slow_cold before
 the softer edges: listed in signoff/pending (crossings). On the schematic core (make
-prelayout) op_default at tt stopped the same way at 22.04 ms (review-R9).
+prelayout) op_default at tt stopped the same way at 22.04 ms (review-R9). Tried after
+the clean-clone run, not landed (no time left for another): the same ss_cold_3v6 deck with
+its extracted netlist edited to MGP and MGK 1u/20u (a slower G edge) ran its following
+ramp through (ports 0.63 mV, settle 0.74 ms); the next cut should take that and rerun
+the crossings and the schematic runs.
 Cost: 14 devices added (MSP, MSN, MTA, MTB, MTC, CT, MI1P, MI1N, MI2P, MI2N, MIR, MGR,
 MGP, MGK) and 5 removed (MLTA..MLTS); the core 262,360 um2 in signoff's figure (the
 clean-clone run; 235,800 before this note), 23 um taller and 31 um wider: three rows in
