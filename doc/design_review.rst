@@ -17,9 +17,10 @@ multiplied by Km and Rs.
 
 Where it stands: the project's row ``thd_mismatch`` holds THD to -46 dB over the
 30 fixed-seed mismatch samples at tt (signoff/kuscap.toml). The design also
-keeps the pseudo-resistor's share small: Cf equals Cs, so it sees at most
-0.25 V, split over two series pairs; N has no pseudo-resistor at all. Worst
-sample: -88.7 dB (signoff sim thd, tt, schematic).
+keeps the DC path's share small: Cf equals Cs, so it sees at most 0.25 V, and
+the same path sits on both ports (design notes 34 and 37), so what it carries
+cancels in I(P) - I(N) up to the ports' mismatch. Worst sample: -65.0 dB (row
+thd_mismatch, extracted core, the clean-clone .ci/run of 2026-12-26 at f776f0a).
 
 Case 2: start-up could pass a circuit that settles in a wrong state
 -------------------------------------------------------------------
