@@ -221,10 +221,10 @@ benches not rerun. On the circuit of note 34, the step bench's operating point a
 ss_cold_3v6, solved with ngspice's defaults and no guesses, failed; startup_ports missed
 at four crossings there (112 to 189 mV), which the reset removed. THD under the 30
 mismatch samples at fast_hot (`make thd_hot`, the review's R3, extracted core,
-2026-12-26, on the circuit of note 34; no row names it): −71.1 to −48.7 dB, every
-sample's operating point solved; the worst, sample 21, is 2.7 dB inside the −46 dB that
-the thd rows hold (−61.1 to −59.8 dB before note 34); not rerun on the circuit of note 37,
-whose thd row at fast_hot, mismatch off, reads −77.8 dB.
+2026-12-26, on the circuit of note 37; no row names it): −72.7 to −50.3 dB, every
+sample's operating point solved; the worst, sample 7, is 4.3 dB inside the −46 dB that
+the thd rows hold (−71.1 to −48.7 dB on the circuit of note 34, −61.1 to −59.8 dB before
+it); the thd row at fast_hot, mismatch off, reads −77.8 dB.
 
 ## Sign-off
 
@@ -321,7 +321,7 @@ The review of the first landing (R1 to R6, issue 6):
 |---|---|---|---|
 | R1 | the stop band comes back above 3 kHz | row stopband (ac.stop_db, 2 kHz to 10 MHz) | closed: output pole kuscap_out, 24.2 dB worst (fast_hot, .ci/run 2026-12-26), note 13 |
 | R2 | wideband noise 216 uV | stretch row noise_wideband | met at 18.1 and 15.3 uV with the output pole alone; missed again since the output driver (R8): 78.5 uV tt, 73.6 uV slow_cold (notes 32, 32a), listed |
-| R3 | THD 30 dB worse hot | row thd at fast_hot; `make thd_hot` (30 samples at fast_hot, 2026-12-26, on the circuit of note 34) | P's pseudo-resistor (note 16); with the same DC path on both ports (notes 34, 37) its current cancels: −77.8 dB at fast_hot (thd row, .ci/run 2026-12-26, circuit of note 37) against −60.6 dB; under mismatch at fast_hot −71.1 to −48.7 dB on the circuit of note 34 (was −61.1 to −59.8), the worst sample 2.7 dB inside −46 dB; `make thd_hot` not rerun on the circuit of note 37 |
+| R3 | THD 30 dB worse hot | row thd at fast_hot; `make thd_hot` (30 samples at fast_hot, 2026-12-26) | P's pseudo-resistor (note 16); with the same DC path on both ports (notes 34, 37) its current cancels: −77.8 dB at fast_hot (thd row, .ci/run 2026-12-26, circuit of note 37) against −60.6 dB; under mismatch at fast_hot −72.7 to −50.3 dB on the circuit of note 37 (`make thd_hot`, 2026-12-26, every sample's operating point solved; −71.1 to −48.7 dB on note 34's, −61.1 to −59.8 before), the worst sample 4.3 dB inside −46 dB |
 | R4 | a large step starves the gain stage | step bench, row step_tail | closed by the ports' DC path (notes 34, 37): 230.9 mV at slow_cold (was 8.9 mV; .ci/run 2026-12-26) |
 | R5 | benches start in a state the chip does not reach | startup row startup_ports; the step bench runs from the operating point and from the ramped state | closed (notes 34, 37): the ports' outputs within 1 mV of their inputs at the three corners after both ramps (.ci/run 2026-12-26) and within 1.0 mV at seven of the eight crossings (the crossings' startup bench; no figure at ss_cold_3v6, the transient stopped at the reset's release, listed) |
 | R6 | ground ripple through the R2 line's body | ripple bench, row ripple | closed: CD and CO returned (note 15), 42.8 dB worst (slow_cold, .ci/run 2026-12-26) |
