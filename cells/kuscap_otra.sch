@@ -305,7 +305,7 @@ C {devices/lab_pin.sym} 2680 650 0 0 {name=l270 lab=NB}
 C {devices/lab_pin.sym} 2720 680 0 1 {name=l271 lab=VSS}
 C {devices/lab_pin.sym} 2720 650 0 1 {name=l272 lab=VSS}
 T {---- start-up reset of both ports (design note 37) ----} 1500 850 0 0 0.2 0.2 {}
-T {A supply ramp or a late bias leaves charge on CFP and CFN that the 0.04 Hz DC path above would take
+T {A supply ramp or a late bias leaves charge on CFP and CFN that the 0.15 Hz DC path above would take
 seconds to remove. For about 25 ms after the bias arrives, MSP and MSN put the same resistance (of the order
 of 100 MOhm) across both ports: the ports stay equal, so the chain keeps emulating its capacitor, while the
 charge drains; then G goes to VDD and both switches are off for good. The ports are reset together:
@@ -318,7 +318,7 @@ C {devices/lab_pin.sym} 1480 1050 0 0 {name=l1002 lab=IB}
 C {devices/lab_pin.sym} 1520 1080 0 1 {name=l1003 lab=TA1}
 C {devices/lab_pin.sym} 1520 1050 0 1 {name=l1004 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1050 0 0 {name=MTB l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MTB 16u/1u: NMOS diode of the timer's and the replica's currents} 1840 1000 0 0 0.15 0.15 {}
+T {MTB 16u/1u: NMOS diode of MTA's 40 nA, wide and short so that MTC and MIR, long and narrow, copy small fractions of it (1:1536 and 1:128)} 1840 1000 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1820 1020 0 1 {name=l1005 lab=TA1}
 C {devices/lab_pin.sym} 1780 1050 0 0 {name=l1006 lab=TA1}
 C {devices/lab_pin.sym} 1820 1080 0 1 {name=l1007 lab=VSS}
@@ -335,7 +335,7 @@ discharges it once the bias is there} 2440 1000 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2400 1020 0 1 {name=l1013 lab=T}
 C {devices/lab_pin.sym} 2400 1080 0 1 {name=l1014 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1250 0 0 {name=MI1P l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MI1P 1u/20u and MI1N 1u/20u: the inverter on the slow T, long so that its crowbar current stays near 1 uA} 1540 1200 0 0 0.15 0.15 {}
+T {MI1P 1u/20u and MI1N 1u/20u: the inverter on the slow T, long so that the crowbar current while T passes its threshold stays small (not measured)} 1540 1200 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1520 1220 0 1 {name=l1015 lab=VDD}
 C {devices/lab_pin.sym} 1480 1250 0 0 {name=l1016 lab=T}
 C {devices/lab_pin.sym} 1520 1280 0 1 {name=l1017 lab=Y}

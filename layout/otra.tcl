@@ -27,7 +27,7 @@ set dev_gap 3.0          ;# between device footprints (n-wells of different nets
 set trk_p 0.8            ;# Metal3 track pitch
 set trunk_p 1.2          ;# Metal2 trunk pitch in the channel
 set otra_xc 440.0
-set otra_top 400.0
+set otra_top 400.0        ;# 23 um above note 34's 377: the reset's timer row (design note 37) keeps the rows clear of the MIM array
 # channel order: P side's nets, shared ones, N side's mirrored
 # (P's and N's neighbours are GR and GP, both static levels a replica's Vsg below REF; the
 # reset's T, Y, RB, UB and G are static once the reset is over)

@@ -914,6 +914,14 @@ Tried on the way (same scratch decks):
   core, stopped after the offset bench): 9 of the 30 offset samples at tt fell back to
   ngspice's transient operating point (out_mv 17.7 and 18.7 mV among them): the
   fixtures keep benches/guesses.spice; op_default, step and the design runs do without.
+Layout on the way (layout/otra.tcl): the first cut kept otra_top at 377 um; the three new
+rows pushed the OTRA's last rows onto the MIM array's lanes and CT onto the loose cap CL
+(LVS: the ports VDD and O shorted); otra_top is now 400 um and CT sits at the N side's
+outer end of its row. Then LVS found UB, T, Y and RB in two pieces each: a net that is
+both a gate (track above its row) and a source or drain (track below) is joined only
+through a channel trunk, so those four got trunks. The step bench, whose ramped run now
+passes the reset, ran past signoff's 30-minute default at slow_cold in a whole run
+(about 25 to 30 minutes a corner): signoff/kuscap.toml gives it 60.
 Seen on the way: what sets VP - P at the operating point is a balance of tens of fA
 against the DC path's conductance (6.5, 2.7 and 0.94 mV at ss, 0 C for 1u/40u, 1u/20u,
 1u/10u, extracted core), and ngspice finds it only to its tolerance there: the same deck
@@ -942,6 +950,6 @@ MGP, MGK) and 5 removed (MLTA..MLTS); the core 262,360 um2 in signoff's figure (
 clean-clone run; 235,800 before this note), 23 um taller and 31 um wider: three rows in
 place of two, the timer's MIM in its row, and two more trunks in the channel (GR, TA1,
 T, Y, RB, UB and G against TA, TB, GN, UA, UB); current: MTA's 40 nA, MIR's 0.3 nA and MTC's 0.1 nA against
-the GN generator's 120 nA, and about a microamp through MI1P/MI1N for some milliseconds
-once at start-up; noise: the element's 4kTG is 0.55 fA/rtHz at 18.6 pS (R2: 10 fA/rtHz),
+the GN generator's 120 nA, and a crowbar current through MI1P/MI1N once at start-up,
+while T passes their threshold (not measured); noise: the element's 4kTG is 0.55 fA/rtHz at 18.6 pS (R2: 10 fA/rtHz),
 the off switches none (noise 7.80 uV at tt against 7.79 before).
