@@ -55,9 +55,10 @@ and the ports carry no quiescent current (charge amplifiers: Cf = 20 pF). Each
 port's DC is set by the same designed element (notes 34 and 37): a bias-set
 pseudo-resistor, two PMOS in series from the port to its amplifier's output with
 their wells on that output, whose gate a generator referenced to REF holds a
-replica's Vsg below the port, 4 to 6 pS near 0 V at tt and ss, 0 C (a corner near
-0.05 Hz with CF), with diode pairs beside it as a guide beyond the signal swing (at
-ff, 70 C the guide sets 0.12 nS, 0.9 Hz; on both ports alike, so Ceq holds). For
+replica's Vsg below the port, 18.6 and 17.1 pS near 0 V at tt and ss, 0 C (a corner
+near 0.15 Hz with CF), with diode pairs beside it as a guide beyond the signal swing (at
+ff, 70 C the guide sets 0.13 nS, 1.0 Hz; on both ports alike, so Ceq holds; DC sweeps of
+one port's path alone in plain ngspice, kit models, design note 37). For
 about 25 ms after the bias arrives, equal switches across CFP and CFN, set by a
 replica to about 100 MOhm, drain whatever charge a supply ramp or a late bias left on
 the ports (note 37); then they are off for good. doc/design-notes.md says where the
