@@ -297,6 +297,16 @@ def main():
     ps = ["| figure | " + " | ".join(CORNERS) + " |", "|---|---|---|---|"]
     for k in ["psrr_50hz_db", "psrr_1khz_db", "psrr_100khz_db", "psrr_worst_db", "psrr_worst_hz"]:
         ps.append("| %s | %s |" % (k, " | ".join(fmt(psrr[c].get(k)) for c in CORNERS)))
+    # IBIAS's voltage with the bench's 1 uA in the pin: the model bench's line through the
+    # pin at 1 and 1.1 uA, vib (its zero-current intercept) + rib x 1 uA
+    vpin = {}
+    for c in CORNERS:
+        vib, rib = model[c].get("vib_v"), model[c].get("rib_kohm")
+        if vib is None or rib is None:
+            print("datasheet: %s: no vib_v or rib_kohm" % os.path.join(RUN, "spec", "model", c, "command.log"),
+                  file=sys.stderr)
+            return 1
+        vpin[c] = "%.3f" % (vib + rib * 1e3 * 1e-6)
     text = TEMPLATE.format(
         verdict=verdict,
         table=figure_table(rows, vals, "extracted core"),
@@ -308,6 +318,7 @@ def main():
         idd=fmt(vals.get("supply", {}).get("tt")),
         fc_tt=fcs["tt"], fc_sc=fcs["slow_cold"], fc_fh=fcs["fast_hot"], nsamp=nsamp,
         off300=off_text,
+        vib_tt=vpin["tt"], vib_sc=vpin["slow_cold"], vib_fh=vpin["fast_hot"],
     )
     with open(OUT, "w") as f:
         f.write(text)
@@ -334,15 +345,16 @@ Last verdict of `signoff run signoff/kuscap.toml`: SIGNOFF {verdict}.
 |---|---|---|
 | VDD | supply | 3.0 to 3.6 V |
 | VSS | supply | ground; the resistor bodies and the substrate |
-| IBIAS | input | bias current, 1 uA into the pin (sits near 0.66 V at tt) |
+| IBIAS | input | bias current, 1 uA into the pin; the pin then sits at {vib_tt} V at tt, {vib_sc} V at slow_cold, {vib_fh} V at fast_hot (vib + rib x 1 uA, model bench) |
 | VREF | input | the filter's signal ground, mid-supply, from the system |
 | IN | input | filter input, from a source of about 10 kOhm; 0.5 Vpp range about VREF |
 | CX | analog | the emulated capacitor's node (2.0 nF to VREF), after Rs |
-| OUT | output | the output pole's node (1.5 MOhm into 50 pF) copied by a unity-gain driver; drives a 5 pF load and a switched 5 pF sampler (2 us track) |
+| OUT | output | the output pole's node (1.5 MOhm into 50 pF) copied by a unity-gain driver; drives a 5 pF load and a switched 5 pF sampler, reset to VSS before each 2 us track; a sampler that arrives above OUT (reset to VDD, or holding a higher sample) fails to settle to 0.5 mV within a 2 us track |
 
 ## Operating conditions
 
-VDD 3.0 to 3.6 V; 0 to 70 C; IBIAS 1 uA; VREF at VDD/2; source 10 kOhm; load 5 pF.
+VDD 3.0 to 3.6 V; 0 to 70 C; IBIAS 1 uA; VREF at VDD/2; source 10 kOhm; load 5 pF and
+a switched 5 pF sampler, reset to VSS before each 2 us track (the sampler row's condition).
 The sign-off corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, wcs passives),
 fast_hot (ff, 3.6 V, 70 C, bcs passives).
 

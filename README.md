@@ -40,8 +40,10 @@ OTRA's ground and drives the output pole kuscap_out (RO into CO, 2.1 kHz, node P
 where the emulated capacitor fades, above a few kHz, that real pole holds the stop
 band (doc/design-notes.md note 13). The output driver kuscap_drv, a unity-gain
 two-stage amplifier, copies PO to OUT, so that OUT charges the next stage's
-switched 5 pF sampler (row sampler; note 32): OUT's source impedance is the
-driver's closed-loop output impedance, not RO. The leaves are xschem
+switched 5 pF sampler, reset to VSS before each 2 us track (row sampler; note 32):
+OUT's source impedance is the driver's closed-loop output impedance, not RO. A sampler
+that arrives above OUT (reset to VDD, or holding a higher sample) fails to settle to
+0.5 mV within a 2 us track. The leaves are xschem
 schematics in cells/, each device's size with its reason beside it. All MOS
 are sg13_hv; their junction areas and perimeters are left at 0, which the kit's
 models take as "compute them from w and ng" (a kit fact from the project's
@@ -328,7 +330,7 @@ The review of the first landing (R1 to R6, issue 6):
 | R6 | ground ripple through the R2 line's body | ripple bench, row ripple | closed: CD and CO returned (note 15), 42.8 dB worst (slow_cold, .ci/run 2026-12-26) |
 | case 3 (issue 4) | port amplifiers' own loops | port_p_loop and port_n_loop benches, rows port_p_pm, port_n_pm | closed: 62.6 and 51.3 deg worst (fast_hot, .ci/run 2026-12-26); a kick test in place of the Nyquist count (note 18) |
 
-The review of the third landing (R7 to R15):
+The review of the third landing (R7 to R15) and a later finding (R16, issue 19):
 
 | ID | finding | bench, row or run | status |
 |---|---|---|---|
@@ -341,6 +343,7 @@ The review of the third landing (R7 to R15):
 | R13 | wells on P's DC path, none extracted | the DC path's wells | closed (note 37): every well of the DC path, the guide and the reset switches sits on VP or VN, the amplifiers' driven outputs; no well or junction on P, N or the middle nodes is biased more than VP − P |
 | R14 | gate-poly capacitance over-counted; OD beside P | extraction; the extracted netlist; the kit's Magic extraction style | OD's lane moved (P and N to OD 0.54 and 0.78 fF); the over-count confirmed in build/extracted/kuscap_core.spice (0.446 pF from P to xotra_csp, 0.444 pF from N to xotra_csn, 0.446 and 0.445 pF from REF to each tail node: each 480u/8u gate's own area, from the kit's `defaultoverlap allpoly active nwell well`, allpoly including the transistors); a `tool:` item in signoff/pending, with the pre-layout column as the own check beside it |
 | R15 | Ceq also carries CFN/CFP | README, datasheet, the MIM array's header | closed: the three say Ceq = Cs (R2/R1) (CFN/CFP) |
+| R16 | datasheet: the sampler's state unstated; IBIAS's voltage given as vib | README, datasheet (tools/datasheet.py) | closed: a sampler reset to VSS before each track; one arriving above OUT named as not settling; IBIAS at 1 uA: vib + rib x 1 uA |
 
 The second review's cases (issue 4) are in doc/design_review.rst.
 
