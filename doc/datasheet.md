@@ -17,15 +17,16 @@ Last verdict of `signoff run signoff/kuscap.toml`: SIGNOFF PASS.
 |---|---|---|
 | VDD | supply | 3.0 to 3.6 V |
 | VSS | supply | ground; the resistor bodies and the substrate |
-| IBIAS | input | bias current, 1 uA into the pin (sits near 0.66 V at tt) |
+| IBIAS | input | bias current, 1 uA into the pin; the pin then sits at 0.775 V at tt, 0.842 V at slow_cold, 0.694 V at fast_hot (vib + rib x 1 uA, model bench) |
 | VREF | input | the filter's signal ground, mid-supply, from the system |
 | IN | input | filter input, from a source of about 10 kOhm; 0.5 Vpp range about VREF |
 | CX | analog | the emulated capacitor's node (2.0 nF to VREF), after Rs |
-| OUT | output | the output pole's node (1.5 MOhm into 50 pF) copied by a unity-gain driver; drives a 5 pF load and a switched 5 pF sampler (2 us track) |
+| OUT | output | the output pole's node (1.5 MOhm into 50 pF) copied by a unity-gain driver; drives a 5 pF load and a switched 5 pF sampler, reset to VSS before each 2 us track; a sampler that arrives above OUT (reset to VDD, or holding a higher sample) fails to settle to 0.5 mV within a 2 us track |
 
 ## Operating conditions
 
-VDD 3.0 to 3.6 V; 0 to 70 C; IBIAS 1 uA; VREF at VDD/2; source 10 kOhm; load 5 pF.
+VDD 3.0 to 3.6 V; 0 to 70 C; IBIAS 1 uA; VREF at VDD/2; source 10 kOhm; load 5 pF and
+a switched 5 pF sampler, reset to VSS before each 2 us track (the sampler row's condition).
 The sign-off corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, wcs passives),
 fast_hot (ff, 3.6 V, 70 C, bcs passives).
 
