@@ -240,6 +240,13 @@ def main():
         core_vals = values(CORE)
         model = {c: printed(os.path.join(RUN, "spec", "model", c, "command.log")) for c in CORNERS}
         psrr = {c: printed(os.path.join(PSRR, "spec", "psrr", c, "run.log")) for c in CORNERS}
+        # IBIAS's voltage with the bench's 1 uA in the pin: the model bench's line through
+        # the pin at 1 and 1.1 uA, vib (its zero-current intercept) + rib x 1 uA
+        vpin = {}
+        for c in CORNERS:
+            if "vib_v" not in model[c] or "rib_kohm" not in model[c]:
+                raise SheetError("%s: no vib_v or rib_kohm" % os.path.join(RUN, "spec", "model", c, "command.log"))
+            vpin[c] = "%.3f" % (model[c]["vib_v"] + model[c]["rib_kohm"] * 1e3 * 1e-6)
         os.makedirs(PLOTS, exist_ok=True)
         fcs, nsamp = plot_response()
         plot_noise()
@@ -297,16 +304,6 @@ def main():
     ps = ["| figure | " + " | ".join(CORNERS) + " |", "|---|---|---|---|"]
     for k in ["psrr_50hz_db", "psrr_1khz_db", "psrr_100khz_db", "psrr_worst_db", "psrr_worst_hz"]:
         ps.append("| %s | %s |" % (k, " | ".join(fmt(psrr[c].get(k)) for c in CORNERS)))
-    # IBIAS's voltage with the bench's 1 uA in the pin: the model bench's line through the
-    # pin at 1 and 1.1 uA, vib (its zero-current intercept) + rib x 1 uA
-    vpin = {}
-    for c in CORNERS:
-        vib, rib = model[c].get("vib_v"), model[c].get("rib_kohm")
-        if vib is None or rib is None:
-            print("datasheet: %s: no vib_v or rib_kohm" % os.path.join(RUN, "spec", "model", c, "command.log"),
-                  file=sys.stderr)
-            return 1
-        vpin[c] = "%.3f" % (vib + rib * 1e3 * 1e-6)
     text = TEMPLATE.format(
         verdict=verdict,
         table=figure_table(rows, vals, "extracted core"),
@@ -345,7 +342,7 @@ Last verdict of `signoff run signoff/kuscap.toml`: SIGNOFF {verdict}.
 |---|---|---|
 | VDD | supply | 3.0 to 3.6 V |
 | VSS | supply | ground; the resistor bodies and the substrate |
-| IBIAS | input | bias current, 1 uA into the pin; the pin then sits at {vib_tt} V at tt, {vib_sc} V at slow_cold, {vib_fh} V at fast_hot (vib + rib x 1 uA, model bench) |
+| IBIAS | input | bias current, 1 uA into the pin; the pin then sits at {vib_tt} V at tt, {vib_sc} V at slow_cold, {vib_fh} V at fast_hot (vib + rib x 1 uA from the model bench of the signoff run, on the extracted core's operating point) |
 | VREF | input | the filter's signal ground, mid-supply, from the system |
 | IN | input | filter input, from a source of about 10 kOhm; 0.5 Vpp range about VREF |
 | CX | analog | the emulated capacitor's node (2.0 nF to VREF), after Rs |

@@ -17,7 +17,7 @@ Last verdict of `signoff run signoff/kuscap.toml`: SIGNOFF PASS.
 |---|---|---|
 | VDD | supply | 3.0 to 3.6 V |
 | VSS | supply | ground; the resistor bodies and the substrate |
-| IBIAS | input | bias current, 1 uA into the pin; the pin then sits at 0.775 V at tt, 0.842 V at slow_cold, 0.694 V at fast_hot (vib + rib x 1 uA, model bench) |
+| IBIAS | input | bias current, 1 uA into the pin; the pin then sits at 0.775 V at tt, 0.842 V at slow_cold, 0.694 V at fast_hot (vib + rib x 1 uA from the model bench of the signoff run, on the extracted core's operating point) |
 | VREF | input | the filter's signal ground, mid-supply, from the system |
 | IN | input | filter input, from a source of about 10 kOhm; 0.5 Vpp range about VREF |
 | CX | analog | the emulated capacitor's node (2.0 nF to VREF), after Rs |
